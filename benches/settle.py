@@ -12,14 +12,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kinota.bias_sim import production_code  # noqa: E402
-from kinota.bits import edges, sample  # noqa: E402
+from kinota.bits import edges  # noqa: E402
 from kinota.ngspice import SimulationError, corner, run_deck  # noqa: E402
 from kinota.raw import RawFileError, read_raw  # noqa: E402
-from kinota.settle import settling_time  # noqa: E402
+from kinota.settle import held_step  # noqa: E402
 from kinota.trim import code_bits  # noqa: E402
 
 PERIOD = 15.625e-9
+EDGE = 50e-12
+GAP = 0.4e-9
 STEP_CYCLES = (5, 8)
+HOLD = 40e-9
+X1_STEP = 0.5
+C2 = 0.5
+TOLERANCE = 0.005
 
 DECK = """\
 Second integrator step settling
@@ -28,10 +34,12 @@ Second integrator step settling
 .include {root}/cells/ota_core.spice
 .include {root}/cells/integrator.spice
 
-.param tper=15.625n tedge=50p tgap=0.4n
+.param tper=15.625n tedge=50p
 vdd vdd 0 {{vdd}}
-vph1 ph1s 0 pulse({{vdd}} 0 {{tper/2-tgap-tedge}} {{tedge}} {{tedge}} {{tper/2+tgap-tedge}} {{tper}})
-vph2 ph2s 0 pulse(0 {{vdd}} {{tper/2-tedge}} {{tedge}} {{tedge}} {{tper/2-tgap-tedge}} {{tper}})
+
+* two-phase clock whose phase 2 is held {hold} ns longer in each measured cycle
+vph1 ph1s 0 pwl({phi1})
+vph2 ph2s 0 pwl({phi2})
 rph1 ph1s phi1 100
 rph2 ph2s phi2 100
 vrst rsts 0 pwl(0 {{vdd}} {{3*tper}} {{vdd}} {{3*tper+tedge}} 0)
@@ -81,18 +89,42 @@ write settle.raw v(x2p) v(x2n) v(phi2)
 """
 
 
-def x1_waveforms(vcm):
-    """PWL points of x1p and x1n: each step is set during the phase 2 before its sampling phase."""
+def pwl(points):
+    return " ".join(f"{time:.5e} {level:.4f}" for time, level in points)
+
+
+def cycle_starts(count):
+    """Start of each clock cycle, with phase 2 of every measured cycle held HOLD longer."""
+    starts = [0.0]
+    for cycle in range(count):
+        starts.append(starts[-1] + PERIOD + (HOLD if cycle in STEP_CYCLES else 0.0))
+    return starts
+
+
+def clock_waveforms(vdd, count):
+    """PWL points of phi1 and phi2: 50 ps edges and a 0.4 ns gap before each phase 1."""
+    starts = cycle_starts(count)
+    phi1, phi2 = [(0.0, vdd)], [(0.0, 0.0)]
+    for cycle in range(count):
+        start, following = starts[cycle], starts[cycle + 1]
+        phi1 += [(start + PERIOD / 2 - GAP - EDGE, vdd), (start + PERIOD / 2 - GAP, 0.0),
+                 (following - EDGE, 0.0), (following, vdd)]
+        phi2 += [(start + PERIOD / 2 - EDGE, 0.0), (start + PERIOD / 2, vdd),
+                 (following - GAP - EDGE, vdd), (following - GAP, 0.0)]
+    return pwl(phi1), pwl(phi2), starts
+
+
+def x1_waveforms(vcm, starts):
+    """PWL points of x1p and x1n: each step is set 1.2 ns into the phase 2 before its sampling phase."""
     points_p, points_n = [(0.0, vcm)], [(0.0, vcm)]
     for cycle, sign in zip(STEP_CYCLES, (1, -1)):
-        start = 0.2e-9 + (cycle - 0.5) * PERIOD + 1e-9
-        end = 0.2e-9 + (cycle + 0.5) * PERIOD + 1e-9
-        for time, level in ((start, 0.0), (start + 0.1e-9, 0.25 * sign),
-                            (end, 0.25 * sign), (end + 0.1e-9, 0.0)):
+        begin = starts[cycle - 1] + PERIOD / 2 + 1.2e-9
+        end = starts[cycle] + PERIOD / 2 + 1.2e-9
+        for time, level in ((begin, 0.0), (begin + 0.1e-9, X1_STEP / 2 * sign),
+                            (end, X1_STEP / 2 * sign), (end + 0.1e-9, 0.0)):
             points_p.append((time, vcm + level))
             points_n.append((time, vcm - level))
-    text = lambda points: " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
-    return text(points_p), text(points_n)
+    return pwl(points_p), pwl(points_n)
 
 
 def main():
@@ -100,39 +132,38 @@ def main():
         settings = corner()
         code = production_code(settings)
         trim = " ".join("vdd" if bit else "0" for bit in code_bits(code))
-        x1p, x1n = x1_waveforms(settings["vcm"])
-        stop = (max(STEP_CYCLES) + 1.2) * PERIOD
+        vdd = settings["vdd"]
+        count = max(STEP_CYCLES) + 1
+        phi1, phi2, starts = clock_waveforms(vdd, count)
+        x1p, x1n = x1_waveforms(settings["vcm"], starts)
         deck = DECK.format(header=settings["header"], netlist=settings["netlist"], root=ROOT,
-                           trim=trim, x1p=x1p, x1n=x1n, up=STEP_CYCLES[0],
-                           down=STEP_CYCLES[1], stop=f"{stop:.4e}")
+                           trim=trim, phi1=phi1, phi2=phi2, hold=f"{HOLD * 1e9:g}",
+                           x1p=x1p, x1n=x1n, up=STEP_CYCLES[0], down=STEP_CYCLES[1],
+                           stop=f"{starts[-1] + 0.2e-9:.5e}")
         run_deck(deck, settings["dir"], "settle")
         raw = read_raw(settings["dir"] / "settle.raw")
 
         time = raw["time"]
         output = raw["v(x2p)"] - raw["v(x2n)"]
-        vdd = settings["vdd"]
         rising = edges(time, raw["v(phi2)"], vdd / 2, rising=True)
         falling = edges(time, raw["v(phi2)"], vdd / 2, rising=False)
         times, steps = [], []
         for cycle in STEP_CYCLES:
-            expected = 0.2e-9 + (cycle + 0.5) * PERIOD
-            start = rising[numpy.argmin(abs(rising - expected))]
+            start = rising[numpy.argmin(abs(rising - starts[cycle] - PERIOD / 2))]
             end = falling[falling > start][0]
-            # the window keeps the sample before the edge so that t0 lies inside it
-            first = max(int(numpy.searchsorted(time, start)) - 1, 0)
-            window = (numpy.arange(time.size) >= first) & (time <= end - 0.1e-9)
-            final = float(sample(time, output, [end - 0.1e-9])[0])
-            initial = float(sample(time, output, [start])[0])
-            times.append(settling_time(time[window], output[window], start, 0.005,
-                                       final=final, initial=initial))
-            steps.append(final - initial)
+            settled, step = held_step(time, output, start, end - 0.1e-9, TOLERANCE)
+            times.append(settled)
+            steps.append(step)
     except (SimulationError, RawFileError, ValueError, IndexError) as failure:
         print(f"settle: {str(failure).splitlines()[0]}", file=sys.stderr)
         return 1
 
+    # the step's size is checked, because a short step settles early and flatters the time
+    step_error = max(abs(abs(step) / (C2 * X1_STEP) - 1) for step in steps)
     print(f"time_ns = {max(times) * 1e9:.4f}")
     print(f"step_up_v = {steps[0]:.4f}")
     print(f"step_down_v = {steps[1]:.4f}")
+    print(f"step_error_pct = {step_error * 100:.3f}")
     print(f"trim_code = {code}")
     return 0
 

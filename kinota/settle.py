@@ -41,3 +41,29 @@ def settling_time(t, v, t0, tolerance=0.005, final=None, initial=None) -> float:
     fraction = (values[last] - edge) / (values[last] - values[last + 1])
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     return float(crossing - t0)
+
+
+def held_step(t, v, start, end, tolerance=0.005, hold=2e-9):
+    """Settling time and size of a step that starts at start, against the level held at end.
+
+    The phase must be long enough for the output to stop: a drift of more than a fifth of the
+    band over the last hold seconds is refused, because the end value would then understate
+    the time.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < end - hold <= t[-1] or end > t[-1]:
+        raise ValueError(f"window {start:g} to {end:g} does not fit the waveform with a {hold:g} s hold")
+    initial = float(np.interp(start, t, v))
+    final = float(np.interp(end, t, v))
+    band = tolerance * abs(final - initial)
+    drift = abs(final - float(np.interp(end - hold, t, v)))
+    if drift > 0.2 * band:
+        raise ValueError(f"output still moves by {drift:.3g} in the last {hold:g} s of the phase "
+                         f"(band {band:.3g}), so it has not settled")
+
+    # keep the sample before start so that start lies inside the window
+    first = max(int(np.searchsorted(t, start)) - 1, 0)
+    window = (np.arange(t.size) >= first) & (t <= end)
+    return settling_time(t[window], v[window], start, tolerance, final=final,
+                         initial=initial), final - initial

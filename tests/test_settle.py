@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kinota.settle import settling_time
+from kinota.settle import held_step, settling_time
 
 TAU = 2e-9
 T0 = 5e-9
@@ -65,3 +65,59 @@ def test_bad_inputs_raise():
         settling_time(t, v, t[-1] + 1e-9)
     with pytest.raises(ValueError, match="too small"):
         settling_time(t, np.full_like(t, 0.6), T0)
+
+
+# fast pole plus a 1 % doublet tail, as a boosted OTA gives
+FAST = 0.5e-9
+SLOW = 5e-9
+SHARE = 0.01
+
+
+def doublet(stop, points=40001):
+    t = np.linspace(0, stop, points)
+    after = np.maximum(t - T0, 0.0)
+    shape = 1 - (1 - SHARE) * np.exp(-after / FAST) - SHARE * np.exp(-after / SLOW)
+    return t, 0.25 * np.where(t > T0, shape, 0.0)
+
+
+def doublet_time(tolerance=0.005):
+    """Exact time at which the doublet's error falls to tolerance, by bisection."""
+    error = lambda x: (1 - SHARE) * np.exp(-x / FAST) + SHARE * np.exp(-x / SLOW) - tolerance
+    low, high = 0.0, 20 * SLOW
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def test_held_step_times_the_slow_tail():
+    t, v = doublet(T0 + 60e-9)
+    time, step = held_step(t, v, T0, t[-1])
+    assert time == pytest.approx(doublet_time(), rel=0.01)
+    assert step == pytest.approx(0.25, rel=1e-3)
+
+
+def test_end_of_short_window_misses_the_tail():
+    # a 7 ns phase ends while the tail still moves: its end value gives a time far too short
+    t, v = doublet(T0 + 60e-9)
+    end = T0 + 7e-9
+    short = settling_time(t[t <= end], v[t <= end], T0, 0.005)
+    assert short < 0.8 * doublet_time()
+    with pytest.raises(ValueError, match="not settled"):
+        held_step(t, v, T0, end)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_step_sign_and_level(sign):
+    t, v = exponential(1.0)
+    time, step = held_step(t, 0.6 + sign * 0.25 * v, T0, t[-1])
+    assert time == pytest.approx(EXPECTED, rel=0.01)
+    assert step == pytest.approx(sign * 0.25, rel=1e-3)
+
+
+def test_held_step_window_outside_raises():
+    t, v = exponential(1.0)
+    with pytest.raises(ValueError, match="does not fit"):
+        held_step(t, v, T0, t[-1] + 1e-9)
+    with pytest.raises(ValueError, match="does not fit"):
+        held_step(t, v, t[-1] - 1e-9, t[-1])
