@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup modulator unit signoff test tables plots pending
+.PHONY: all setup modulator unit signoff test tables plots pending crossings
 
 all: test
 
@@ -38,3 +38,7 @@ tables:
 plots:
 	signoff sim signoff/kinota.toml settle --corner tt
 	$(PYTHON) tools/plots.py --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py --jobs 4
