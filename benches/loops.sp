@@ -8,6 +8,8 @@ vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vhi hi 0 {vdd}
 vlo lo 0 0
+* a boosted gate that is on sits about 0.9 V above the common mode, as its bootstrap leaves it
+vgon gon 0 {vcm+0.9}
 vinp vinps 0 {vcm}
 rinp vinps vinp 50
 vinn vinns 0 {vcm}
@@ -34,7 +36,7 @@ ibp2 0 gp12d dc 0 ac {(1-inject)*(loop==2)}
 vcc2 c2g c2d dc 0 ac {inject*(loop==3)}
 icc2 0 c2d dc 0 ac {(1-inject)*(loop==3)}
 xnet2 vinp vinn vrefp vrefn vcm vcm vcm vcm o2p o2n s2p s2n vcmi2 vcm
-+ lo hi lo hi hi lo hi lo hi lo lo hi lo hi vdd 0 scnet1
++ lo hi lo hi hi lo hi lo hi lo lo hi lo hi lo lo lo gon vdd 0 scnet1
 xcl2p o2p 0 cap_cmim w=25.77u l=25.77u
 xcl2n o2n 0 cap_cmim w=25.77u l=25.77u
 ls2p vcmi2 s2p 1G
@@ -59,7 +61,7 @@ ibp1 0 gp11d dc 0 ac {(1-inject)*(loop==5)}
 vcc1 c1g c1d dc 0 ac {inject*(loop==6)}
 icc1 0 c1d dc 0 ac {(1-inject)*(loop==6)}
 xnet1 vinp vinn vrefp vrefn vcm vcm vcm vcm o1p o1n s1p s1n vcmi1 vcm
-+ hi lo hi lo lo hi lo hi lo hi lo hi lo hi vdd 0 scnet1
++ hi lo hi lo lo hi lo hi lo hi lo hi lo hi gon gon gon lo vdd 0 scnet1
 xcl1p o1p 0 cap_cmim w=25.77u l=25.77u
 xcl1n o1n 0 cap_cmim w=25.77u l=25.77u
 xs1p o1p n1p hi lo vdd 0 tgate

@@ -8,6 +8,8 @@ vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vhi hi 0 {vdd}
 vlo lo 0 0
+* a boosted gate that is on sits about 0.9 V above the common mode, as its bootstrap leaves it
+vgon gon 0 {vcm+0.9}
 vinp vinps 0 {vcm}
 rinp vinps vinp 50
 vinn vinns 0 {vcm}
@@ -25,7 +27,7 @@ vpa_n ya_n oa_n dc 0 ac {-inject}
 ipa_p 0 oa_p dc 0 ac {1-inject}
 ipa_n 0 oa_n dc 0 ac {inject-1}
 xneta vinp vinn vrefp vrefn vcm vcm vcm vcm ya_p ya_n suma_p suma_n vcmia vcm
-+ lo hi lo hi hi lo hi lo hi lo lo hi lo hi vdd 0 scnet1
++ lo hi lo hi hi lo hi lo hi lo lo hi lo hi lo lo lo gon vdd 0 scnet1
 xcla_p ya_p 0 cap_cmim w=25.77u l=25.77u
 xcla_n ya_n 0 cap_cmim w=25.77u l=25.77u
 xsa_p ya_p na_p lo hi vdd 0 tgate
@@ -41,7 +43,7 @@ vpb_n yb_n ob_n dc 0 ac {-inject}
 ipb_p 0 ob_p dc 0 ac {1-inject}
 ipb_n 0 ob_n dc 0 ac {inject-1}
 xnetb vinp vinn vrefp vrefn vcm vcm vcm vcm yb_p yb_n sumb_p sumb_n vcmib vcm
-+ hi lo hi lo lo hi lo hi lo hi lo hi lo hi vdd 0 scnet1
++ hi lo hi lo lo hi lo hi lo hi lo hi lo hi gon gon gon lo vdd 0 scnet1
 xclb_p yb_p 0 cap_cmim w=25.77u l=25.77u
 xclb_n yb_n 0 cap_cmim w=25.77u l=25.77u
 xsb_p yb_p nb_p hi lo vdd 0 tgate
@@ -59,7 +61,7 @@ vpc_n yc_n oc_n dc 0 ac {-inject}
 ipc_p 0 oc_p dc 0 ac {1-inject}
 ipc_n 0 oc_n dc 0 ac {inject-1}
 xnetc vcm vcm vcm vcm vcm vcm vrefp vrefn yc_p yc_n sumc_p sumc_n vcmic vcm
-+ lo hi lo hi hi lo hi lo hi lo lo hi lo hi vdd 0 scnet2
++ lo hi lo hi hi lo hi lo hi lo lo hi lo hi lo lo lo gon vdd 0 scnet2
 xcmpc yc_p yc_n lo qc qbc vdd 0 comparator
 xsc_p yc_n nc_p lo hi vdd 0 tgate wn=0.3u wp=0.6u
 xsc_n yc_p nc_n lo hi vdd 0 tgate wn=0.3u wp=0.6u
@@ -74,7 +76,7 @@ vpd_n yd_n od_n dc 0 ac {-inject}
 ipd_p 0 od_p dc 0 ac {1-inject}
 ipd_n 0 od_n dc 0 ac {inject-1}
 xnetd vcm vcm vcm vcm vcm vcm vrefp vrefn yd_p yd_n sumd_p sumd_n vcmid vcm
-+ hi lo hi lo lo hi lo hi lo hi lo hi lo hi vdd 0 scnet2
++ hi lo hi lo lo hi lo hi lo hi lo hi lo hi gon gon gon lo vdd 0 scnet2
 xcmpd yd_p yd_n lo qd qbd vdd 0 comparator
 xsd_p yd_n nd_p hi lo vdd 0 tgate wn=0.3u wp=0.6u
 xsd_n yd_p nd_n hi lo vdd 0 tgate wn=0.3u wp=0.6u
