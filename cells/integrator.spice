@@ -28,11 +28,12 @@ xs5p srp g2a sumn vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u
 xs5n srn g2a sump vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * branch a
-* Cr is small enough for minimum CMOS gates on its left plate
+* Cr is small enough for CMOS gates on its left plate. The x2 gates are 0.6 um because at
+* 0.3 um Cr took only 88 % of a 60 mV step down to 0.54 V within phase 1 at ss_cold.
 xcap alp arp cap_cmim w=2.18u l=2.18u
 xcan aln arn cap_cmim w=2.18u l=2.18u
-xa1p alp ap p1 p1b vdd vss tgate wn=0.3u wp=0.6u
-xa1n aln an p1 p1b vdd vss tgate wn=0.3u wp=0.6u
+xa1p alp ap p1 p1b vdd vss tgate wn=0.6u wp=1.2u
+xa1n aln an p1 p1b vdd vss tgate wn=0.6u wp=1.2u
 xa2p alp ahi dp dpb vdd vss tgate wn=0.3u wp=0.6u
 xa3p alp alo dn dnb vdd vss tgate wn=0.3u wp=0.6u
 xa2n aln alo dp dpb vdd vss tgate wn=0.3u wp=0.6u

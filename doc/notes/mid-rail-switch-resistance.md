@@ -33,9 +33,38 @@ references, Cr's small gates and the reset gates stay CMOS.
 
 | corner | settle before (ns) | settle now (ns) | step (V) |
 |---|---|---|---|
-| tt | 4.44 | 3.54 | 0.2494 |
-| ss_cold | 7.16 | 4.82 | 0.2490 |
-| ss_hot | 6.75 | 3.94 | 0.2487 |
+| tt | 4.44 | 3.48 | 0.2494 |
+| ss_cold | 7.16 | 4.79 | 0.2490 |
+| ss_hot | 6.75 | 3.72 | 0.2487 |
 
 Figures from `signoff sim signoff/kinota.toml settle`, schematic, with the OTA core as it was
-before its rework.
+before its rework. The whole modulator still converts: `mod_dc` prints mean errors of 0, 0 and
+0.0078 FS at -0.5, 0 and +0.5 FS at tt, and 0 at all three inputs at ss_cold (schematic).
+
+## Boost level and device voltages
+
+Each integrator makes its own boost level from two NMOS diodes on 40 uA mirrored from its
+core's bias, and its own vcmi copy for the shared drivers' bottom plates, five replica units
+on 50 uA, so that the core's vcmi replica carries no switching charge. The boost level lies
+below the supply at every corner, so no gate is lifted by more than about 1 V. The `stress`
+bench starts the whole modulator with every boost capacitor discharged, releases rst after
+four cycles and prints the largest gate-source, gate-drain or drain-source voltage on any
+device that touches a boosted node:
+
+| corner | largest device voltage (V) | boost level at rst release (V) |
+|---|---|---|
+| tt | 1.178 | 1.031, 1.038 |
+| ss_cold | 1.205 | 1.000, 1.010 |
+| ss_hot | 1.106 | 0.953, 0.964 |
+| ff_cold | 1.176 | 1.031, 1.036 |
+| ff_hot | 1.075 | 0.913, 0.917 |
+
+The largest value lies inside one of the second integrator's drivers at four corners, and
+across the first integrator's input switch at ff_hot.
+
+## Cost
+
+The boosted gates add 80 MOS (eight drivers of eight and two references of eight) and take 28
+out of the switch networks. A 1 us run of the `mod_dc` deck at tt took 204.6 s against 181.6 s
+with the previous switches, both run at the same time on one machine (12,668 against 12,010
+time points), a ratio of 1.13.
