@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kinota.bits import bit_mean_fs, count_bits, edges  # noqa: E402
+from kinota.bits import bit_mean_fs, count_bits, edges, held_levels  # noqa: E402
 from kinota.raw import RawFileError, read_raw  # noqa: E402
 
 SKIP = 32
@@ -38,6 +38,14 @@ def main() -> int:
     print(f"mean_fs = {mean_fs:.6f}")
     print(f"mean_error_fs = {abs(mean_fs - vin_fs):.6f}")
     print(f"bits_counted = {len(bits)}")
+
+    # output levels while the bit is held, through the comparator's next decision
+    high, low = held_levels(time, raw["v(bit)"], raw["v(phi2)"], raw["v(rst)"], vdd,
+                            skip=SKIP, count=COUNT)
+    if high is not None:
+        print(f"bit_high_min_v = {high:.4f}")
+    if low is not None:
+        print(f"bit_low_max_v = {low:.4f}")
     return 0
 
 

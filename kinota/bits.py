@@ -65,3 +65,38 @@ def count_bits(t, bit, clock, reset, vdd, skip=32, count=256, margin=0.25) -> np
         first = times[np.flatnonzero(unclear)[0]]
         raise ValueError(f"bit is between logic levels at {first:.6g} s")
     return (levels > half).astype(int)
+
+
+def held_levels(t, bit, clock, reset, vdd, skip=32, count=256):
+    """Lowest level of bit while it holds a 1 and highest while it holds a 0.
+
+    Bit k is held from its own sampling edge to the next one when the next bit
+    has the same value, and otherwise only up to the falling clock edge in
+    between, because the next decision starts after it. Returns (high_min,
+    low_max), either of them None when no bit of that value was counted.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(bit, dtype=float)
+    bits = count_bits(t, v, clock, reset, vdd, skip=skip, count=count)
+
+    release = edges(t, reset, vdd / 2, rising=False)[-1]
+    rising = edges(t, clock, vdd / 2, rising=True)
+    times = rising[rising > release][skip:skip + count]
+    falling = edges(t, clock, vdd / 2, rising=False)
+
+    high, low = [], []
+    for k in range(count):
+        if k + 1 < count and bits[k + 1] == bits[k]:
+            end = times[k + 1]
+        else:
+            later = falling[falling > times[k]]
+            if later.size == 0:
+                raise ValueError(f"clock never falls after {times[k]:.6g} s")
+            end = later[0]
+        inside = (t > times[k]) & (t < end)
+        levels = np.concatenate([sample(t, v, [times[k], end]), v[inside]])
+        if bits[k]:
+            high.append(levels.min())
+        else:
+            low.append(levels.max())
+    return (min(high) if high else None), (max(low) if low else None)

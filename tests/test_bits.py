@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kinota.bits import bit_mean_fs, count_bits, edges, sample
+from kinota.bits import bit_mean_fs, count_bits, edges, held_levels, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "mod_dc_post.py"
@@ -78,6 +78,65 @@ def test_reset_never_falls_raises():
         count_bits(t, bit, clock, np.full_like(t, VDD), VDD)
 
 
+def with_bump(t, bit, cycle, level, phase=0.25):
+    """bit forced to level for 0.2 ns a given fraction into a cycle after release."""
+    start = (RELEASE_CYCLE + 1 + cycle + phase) * PERIOD
+    bumped = bit.copy()
+    bumped[(t > start - 1e-12) & (t < start + 0.2e-9)] = level
+    return bumped
+
+
+# pattern 1, 1, 0, 0, 1, 0: the bit of cycle k is decided a quarter into cycle k
+HELD = np.array([1, 1, 0, 0, 1, 0])
+
+
+def test_held_levels_clean():
+    t, clock, reset, bit = modulator_waves(HELD)
+    assert held_levels(t, bit, clock, reset, VDD) == pytest.approx((VDD, 0.0))
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.1), (1.1, 1.0)])
+def test_held_levels_finds_lowest_dip(first, second):
+    t, clock, reset, bit = modulator_waves(HELD)
+    # cycles 37 and 43 decide a 1 after a 1, so the bit is held through the dip
+    bit = with_bump(t, bit, 37, first)
+    bit = with_bump(t, bit, 43, second)
+    high, low = held_levels(t, bit, clock, reset, VDD)
+    assert high == pytest.approx(1.0, abs=1e-9)
+    assert low == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
+def test_held_levels_finds_highest_bump(first, second):
+    t, clock, reset, bit = modulator_waves(HELD)
+    # cycles 39 and 45 decide a 0 after a 0
+    bit = with_bump(t, bit, 39, first)
+    bit = with_bump(t, bit, 45, second)
+    high, low = held_levels(t, bit, clock, reset, VDD)
+    assert high == pytest.approx(VDD)
+    assert low == pytest.approx(0.2, abs=1e-9)
+
+
+def test_held_levels_skips_the_next_decision():
+    # cycle 38 decides a 0 after a 1: the bit falls a quarter into the cycle,
+    # after the falling clock edge, and must not count as a dip
+    t, clock, reset, bit = modulator_waves(HELD)
+    bit = with_bump(t, bit, 38, 0.5, phase=0.1)
+    high, _ = held_levels(t, bit, clock, reset, VDD)
+    assert high == pytest.approx(VDD)
+    # the same dip before the falling edge, while the 1 is still held, counts
+    bit = with_bump(t, bit, 38, 0.5, phase=-0.3)
+    high, _ = held_levels(t, bit, clock, reset, VDD)
+    assert high == pytest.approx(0.5, abs=1e-9)
+
+
+def test_held_levels_without_ones():
+    t, clock, reset, bit = modulator_waves(np.array([0]))
+    high, low = held_levels(t, bit, clock, reset, VDD)
+    assert high is None
+    assert low == pytest.approx(0.0)
+
+
 def write_binary_raw(path, vectors):
     names = list(vectors)
     points = len(vectors[names[0]])
@@ -118,10 +177,13 @@ def test_post_script_reports_mean_error(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(lines) == {"mean_fs", "mean_error_fs", "bits_counted"}
+    assert set(lines) == {"mean_fs", "mean_error_fs", "bits_counted",
+                          "bit_high_min_v", "bit_low_max_v"}
     assert float(lines["mean_fs"]) == pytest.approx(0.5)
     assert float(lines["mean_error_fs"]) == pytest.approx(0.05, abs=1e-6)
     assert lines["bits_counted"] == "256"
+    assert float(lines["bit_high_min_v"]) == pytest.approx(VDD)
+    assert float(lines["bit_low_max_v"]) == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("drop", ["v(bit)", "v(vinfs)", "v(vdd)"])
