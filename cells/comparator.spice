@@ -24,11 +24,11 @@ xrdn dn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 
 * output buffers
 * We buffer the latch nodes so that both see the same load in every cycle. A latch gate here loads them by its held state, which gave a memory offset of several mV.
-* The buffers are skewed to a low threshold so that the common-mode drop of both latch nodes at the start of a decision does not reach the SR latch, which dipped a held 1 on bit.
-xbpn sp xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbpp sp xp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xbnn sn xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xbnp sn xn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* minimum inverters add little load to the latch nodes
+xbpn sp xp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbpp sp xp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbnn sn xn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbnp sn xn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SR latch, qb = nor(sp, q) and q = nor(sn, qb)
 * stacked PMOS at 2 um drive the 20 fF output load in well under 1 ns at ss_cold
