@@ -71,8 +71,8 @@ xint2 x1p x1n vcm vcm vcm vcm vcm vcm x2p x2n iota2
 
 * next stages: comparator and the resonator capacitor of the first integrator
 xcmp x2p x2n p1 bit bitb vdd 0 comparator
-xr1p x2n crp p1 p1b vdd 0 tgate wn=0.3u wp=0.6u
-xr1n x2p crn p1 p1b vdd 0 tgate wn=0.3u wp=0.6u
+xr1p x2n crp p1 p1b vdd 0 tgate wn=0.6u wp=1.2u
+xr1n x2p crn p1 p1b vdd 0 tgate wn=0.6u wp=1.2u
 xcrp crp crrp cap_cmim w=2.18u l=2.18u
 xcrn crn crrn cap_cmim w=2.18u l=2.18u
 xr2p crrp vcm p1a p1ab vdd 0 tgate wn=0.3u wp=0.6u
