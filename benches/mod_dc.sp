@@ -37,7 +37,7 @@ rimon imon tester 1k
 xload bit 0 cap_cmim w=3.6u l=3.6u
 
 .save v(bit) v(phi2) v(rst) v(vinfs) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.vcmi)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.vcmi) v(xdut.x2p) v(xdut.x2n) v(vcm)
 .control
 set num_threads=1
 * A charge tolerance of 50 fC instead of 10 fC lets the small device charges take larger steps at
@@ -69,6 +69,13 @@ let x1_common = (v(xdut.x1p) + v(xdut.x1n))/2
 meas tran x1_cm_v avg x1_common from=562.5n to=4.5625u
 let sum_offset = (v(xdut.xint1.sump) + v(xdut.xint1.sumn))/2 - v(xdut.xint1.vcmi)
 meas tran sum_cm_release_v find sum_offset at=317.5n
+meas tran sum_cm_error_v avg sum_offset from=562.5n to=4.5625u
+
+* output common-mode error of both integrators against vcm while converting
+let x1_cm_offset = x1_common - v(vcm)
+let x2_cm_offset = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
+meas tran x1_cm_error_v avg x1_cm_offset from=562.5n to=4.5625u
+meas tran x2_cm_error_v avg x2_cm_offset from=562.5n to=4.5625u
 print x1_high_v x1_low_v
 .endc
 .end
