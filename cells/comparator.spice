@@ -3,10 +3,10 @@
 .subckt comparator inp inn clk q qb vdd vss
 
 * tail and input pair
-* short-channel pair for speed at ss_cold with a 0.6 V input common mode
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xinp dp inp tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xinn dn inn tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 8/0.26 um, four times the first pair's area, for the offset under mismatch at ss_hot
+xinp dp inp tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
+xinn dn inn tail vss sg13_lv_nmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=9.52u ps=17.36u
 
 * cross-coupled latch, xp falls when inp > inn
 * small latch devices keep the switched charge near the current budget
