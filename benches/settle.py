@@ -151,7 +151,10 @@ def main():
         for cycle in STEP_CYCLES:
             start = rising[numpy.argmin(abs(rising - starts[cycle] - PERIOD / 2))]
             end = falling[falling > start][0]
-            settled, step = held_step(time, output, start, end - 0.1e-9, TOLERANCE)
+            # The level before the step is read 0.5 ns ahead of phi2, before p1 falls, because the
+            # comparator's precharge at that edge kicks x2 for a moment.
+            settled, step = held_step(time, output, start, end - 0.1e-9, TOLERANCE,
+                                      before=start - 0.5e-9)
             times.append(settled)
             steps.append(step)
     except (SimulationError, RawFileError, ValueError, IndexError) as failure:

@@ -43,18 +43,20 @@ def settling_time(t, v, t0, tolerance=0.005, final=None, initial=None) -> float:
     return float(crossing - t0)
 
 
-def held_step(t, v, start, end, tolerance=0.005, hold=2e-9):
+def held_step(t, v, start, end, tolerance=0.005, hold=2e-9, before=None):
     """Settling time and size of a step that starts at start, against the level held at end.
 
     The phase must be long enough for the output to stop: a drift of more than a fifth of the
     band over the last hold seconds is refused, because the end value would then understate
-    the time.
+    the time. The level before the step is read at before (default start), which lets a caller
+    read it ahead of a disturbance that comes with the step's own clock edge.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if not t[0] <= start < end - hold <= t[-1] or end > t[-1]:
+    before = start if before is None else before
+    if not t[0] <= before <= start < end - hold <= t[-1] or end > t[-1]:
         raise ValueError(f"window {start:g} to {end:g} does not fit the waveform with a {hold:g} s hold")
-    initial = float(np.interp(start, t, v))
+    initial = float(np.interp(before, t, v))
     final = float(np.interp(end, t, v))
     band = tolerance * abs(final - initial)
     drift = abs(final - float(np.interp(end - hold, t, v)))

@@ -121,3 +121,13 @@ def test_held_step_window_outside_raises():
         held_step(t, v, T0, t[-1] + 1e-9)
     with pytest.raises(ValueError, match="does not fit"):
         held_step(t, v, t[-1] - 1e-9, t[-1])
+
+
+def test_held_step_reads_the_level_before_a_kick():
+    # a -10 mV kick at the step's edge makes a rising step read at the edge 4 % too large
+    t, v = exponential(0.25)
+    kicked = v + np.where(np.abs(t - T0) < 0.2e-9, -0.01, 0.0)
+    _, at_edge = held_step(t, kicked, T0, t[-1])
+    _, ahead = held_step(t, kicked, T0, t[-1], before=T0 - 0.5e-9)
+    assert ahead == pytest.approx(0.25, rel=1e-3)
+    assert at_edge == pytest.approx(0.26, rel=1e-2)
