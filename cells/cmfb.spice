@@ -18,5 +18,6 @@ xs7 an outn p2 p2b vdd vss tgate wn=0.3u wp=0.6u
 xs8 bn cmc p2 p2b vdd vss tgate wn=0.3u wp=0.6u
 
 * reset puts the load gates at their reference, because cmc has no DC path of its own
+* 1.4/2.8 um so that cmc settles on vbref within the reset at ss_cold
 xs9 cmc vbref rs rsb vdd vss tgate wn=1.4u wp=2.8u
 .ends cmfb
