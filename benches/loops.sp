@@ -91,6 +91,7 @@ vtester imon 0 0.5
 .control
 set num_threads=1
 let margin = vector(8)
+let lowgain = vector(8)
 let k = 1
 while k <= 7
   if k = 1
@@ -150,6 +151,7 @@ while k <= 7
   let low = gain_db[0]
   echo "loop $&k ($probe): gain at 100 Hz $&low dB, crossover $&crossing Hz, phase margin $&pm deg"
   let const.margin[$&k] = pm
+  let const.lowgain[$&k] = low
   let k = k + 1
 end
 let n = min(const.margin[1], const.margin[4])
@@ -159,6 +161,10 @@ let b = const.margin[7]
 echo "boost_n_pm_deg = $&n"
 echo "boost_p_pm_deg = $&p"
 echo "cmfb_pm_deg = $&c"
+let c2 = const.lowgain[3]
+let c1 = const.lowgain[6]
+echo "cmfb_lf_gain_db_phase2 = $&c2"
+echo "cmfb_lf_gain_db_phase1 = $&c1"
 echo "bias_pm_deg = $&b"
 .endc
 .end

@@ -41,25 +41,71 @@ bsn snd 0 v='v(vcmi) - 0.5*v(sv)'
 lsp spd sump 1G
 lsn snd sumn 1G
 
+* Bench copies of the stack devices. Each copy sits at the terminal voltages of its core device, so
+* its Vdsat is the core device's without a probe inside the core, which an extracted netlist renumbers.
+* Their sizes must follow cells/ota.spice.
+etd ctd 0 xcore.xota.tail 0 1
+etg ctg 0 ibias 0 1
+xctail ctd ctg 0 0 sg13_lv_nmos w=52u l=0.5u ng=26 ad=9.88p as=10.48p pd=61.88u ps=66.48u
+eid1 cid1 0 xcore.xn1 0 1
+eig1 cig1 0 sump 0 1
+eid2 cid2 0 xcore.xn2 0 1
+eig2 cig2 0 sumn 0 1
+xcin1 cid1 cig1 ctd 0 sg13_lv_nmos w=64u l=0.2u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+xcin2 cid2 cig2 ctd 0 sg13_lv_nmos w=64u l=0.2u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+end1 cnd1 0 outn 0 1
+eng1 cng1 0 xcore.gn1 0 1
+end2 cnd2 0 outp 0 1
+eng2 cng2 0 xcore.gn2 0 1
+xccn1 cnd1 cng1 cid1 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+xccn2 cnd2 cng2 cid2 0 sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+eps1 cps1 0 xcore.xp1 0 1
+epg1 cpg1 0 xcore.gp1 0 1
+eps2 cps2 0 xcore.xp2 0 1
+epg2 cpg2 0 xcore.gp2 0 1
+xccp1 cnd1 cpg1 cps1 cps1 sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xccp2 cnd2 cpg2 cps2 cps2 sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+elg clg 0 xcore.cmc 0 1
+xcld1 cps1 clg vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xcld2 cps2 clg vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+
 .control
 set num_threads=1
+
+* each device's own share of the headroom at ss_hot (V)
+let share_tail = 0.02
+let share_pair = 0.015
+let share_ncas = 0.01
+let share_pcas = 0.015
+let share_load = 0.03
+
 let lowest = 1e3
-let margin = 1
+let worst = vector(5)
+let worst[0] = 1
+let worst[1] = 1
+let worst[2] = 1
+let worst[3] = 1
+let worst[4] = 1
 foreach point -0.2 0 0.2
   alter vset dc = $point
   op
   let reached = v(outp) - v(outn)
-  let m1 = @n.xcore.xota.xtail.nsg13_lv_nmos[vds] - @n.xcore.xota.xtail.nsg13_lv_nmos[vdss]
-  let m2 = min(@n.xcore.xota.xin1.nsg13_lv_nmos[vds] - @n.xcore.xota.xin1.nsg13_lv_nmos[vdss], @n.xcore.xota.xin2.nsg13_lv_nmos[vds] - @n.xcore.xota.xin2.nsg13_lv_nmos[vdss])
-  let m3 = min(@n.xcore.xota.xcn1.nsg13_lv_nmos[vds] - @n.xcore.xota.xcn1.nsg13_lv_nmos[vdss], @n.xcore.xota.xcn2.nsg13_lv_nmos[vds] - @n.xcore.xota.xcn2.nsg13_lv_nmos[vdss])
-  let m4 = min(abs(@n.xcore.xota.xcp1.nsg13_lv_pmos[vds]) - abs(@n.xcore.xota.xcp1.nsg13_lv_pmos[vdss]), abs(@n.xcore.xota.xcp2.nsg13_lv_pmos[vds]) - abs(@n.xcore.xota.xcp2.nsg13_lv_pmos[vdss]))
-  let m5 = min(abs(@n.xcore.xota.xld1.nsg13_lv_pmos[vds]) - abs(@n.xcore.xota.xld1.nsg13_lv_pmos[vdss]), abs(@n.xcore.xota.xld2.nsg13_lv_pmos[vds]) - abs(@n.xcore.xota.xld2.nsg13_lv_pmos[vdss]))
-  let stack = min(min(min(m1, m2), min(m3, m4)), m5)
   let common = v(mid)
-  echo "point $point: reached $&reached V, output common mode $&common V, stack margin $&stack V"
-  if stack < const.margin
-    let const.margin = stack
-  end
+  echo "point $point: reached $&reached V, output common mode $&common V"
+
+  * Vds from core nodes, Vdsat from the bench copies
+  let mt = v(xcore.xota.tail) - @n.xctail.nsg13_lv_nmos[vdss]
+  let mi = min(v(xcore.xn1) - v(xcore.xota.tail) - @n.xcin1.nsg13_lv_nmos[vdss], v(xcore.xn2) - v(xcore.xota.tail) - @n.xcin2.nsg13_lv_nmos[vdss])
+  let mn = min(v(outn) - v(xcore.xn1) - @n.xccn1.nsg13_lv_nmos[vdss], v(outp) - v(xcore.xn2) - @n.xccn2.nsg13_lv_nmos[vdss])
+  let mp = min(v(xcore.xp1) - v(outn) - abs(@n.xccp1.nsg13_lv_pmos[vdss]), v(xcore.xp2) - v(outp) - abs(@n.xccp2.nsg13_lv_pmos[vdss]))
+  let ml = min(v(vdd) - v(xcore.xp1) - abs(@n.xcld1.nsg13_lv_pmos[vdss]), v(vdd) - v(xcore.xp2) - abs(@n.xcld2.nsg13_lv_pmos[vdss]))
+  echo "point $point: Vds - Vdsat tail $&mt, pair $&mi, NMOS cascode $&mn, PMOS cascode $&mp, load $&ml V"
+  let const.worst[0] = min(const.worst[0], mt)
+  let const.worst[1] = min(const.worst[1], mi)
+  let const.worst[2] = min(const.worst[2], mn)
+  let const.worst[3] = min(const.worst[3], mp)
+  let const.worst[4] = min(const.worst[4], ml)
+
   ac lin 1 10 10
   let g = db(abs(v(outp) - v(outn)) / abs(v(sump) - v(sumn)))
   let gain = real(g)
@@ -69,8 +115,18 @@ foreach point -0.2 0 0.2
   end
 end
 let lowest = const.lowest
-let margin = const.margin
+let tail = const.worst[0]
+let pair = const.worst[1]
+let ncas = const.worst[2]
+let pcas = const.worst[3]
+let load = const.worst[4]
+let spare = min(min(tail - share_tail, pair - share_pair), min(min(ncas - share_ncas, pcas - share_pcas), load - share_load))
 echo "gain_db = $&lowest"
-echo "stack_margin_v = $&margin"
+echo "margin_tail_v = $&tail"
+echo "margin_pair_v = $&pair"
+echo "margin_ncas_v = $&ncas"
+echo "margin_pcas_v = $&pcas"
+echo "margin_load_v = $&load"
+echo "stack_margin_v = $&spare"
 .endc
 .end
