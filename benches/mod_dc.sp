@@ -40,11 +40,8 @@ xload bit 0 cap_cmim w=3.6u l=3.6u
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.vcmi) v(xdut.x2p) v(xdut.x2n) v(vcm)
 .control
 set num_threads=1
-* A charge tolerance of 50 fC instead of 10 fC lets the small device charges take larger steps at
-* the clock edges. The integrator and sampling capacitors hold more than 50 fC, so their truncation
-* error stays relative to reltol as before. Keep the 0.5 ns step limit: with 2 ns the ss_cold run at
-* vin_fs = -0.5 stopped with 'timestep too small'.
-option chgtol=5e-14
+* Keep ngspice's default charge tolerance and the 0.5 ns step limit: a 50 fC tolerance cut the
+* run by a third but stopped the ss_hot run at vin_fs = 0 with 'timestep too small' on phi1.
 tran 0.1n 4.5645u 0 0.5n
 write mod_dc.raw v(bit) v(phi2) v(rst) v(vinfs) v(vdd) i(vdd)
 meas tran supply avg i(vdd) from=562.5n to=4.5625u
