@@ -32,11 +32,14 @@ REPORTED = [
     ("mod_dc", "x1_cm_error_v", "x1 common-mode error while converting (V)"),
     ("mod_dc", "x2_cm_error_v", "x2 common-mode error while converting (V)"),
     ("mod_dc", "sum_cm_release_v", "summing-node common mode less vcmi after release (V)"),
+    ("mod_dc", "sum_cm_error_v", "summing-node common mode less vcmi while converting (V)"),
     ("mod_dc", "bit_high_min_v", "lowest high level of bit (V)"),
+    ("mod_dc", "bit_low_max_v", "highest low level of bit (V)"),
     ("comparator_offset", "hysteresis_mv", "comparator hysteresis (mV)"),
 ]
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = value", as echoed or as a measure prints it (with its from= and to= after)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
 def limits(config: Path) -> dict:
@@ -55,8 +58,8 @@ def limits(config: Path) -> dict:
 
 
 def span(values: list[float]) -> str:
-    low, high = min(values), max(values)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def row_table(run: Path, config: Path) -> str:

@@ -9,11 +9,13 @@ default solver, with the same 28,581 Newton iterations.
 
 - The clock driver went from 148 to 84 MOS (clock-driver-device-count.md), so the modulator has
   406 MOS.
-- The transient's charge tolerance is 50 fC instead of ngspice's 10 fC, set in the `mod_dc` deck
-  only. Most time points at the clock edges were limited by the truncation error of small device
-  charges, whose tolerance is reltol times the charge tolerance while the charge is below it. The
-  integrator and sampling capacitors carry more than 50 fC, so their error stays relative, and
-  reltol stays at its default.
+- A charge tolerance of 50 fC instead of ngspice's 10 fC was used in the `mod_dc` deck for the
+  figures below. Most time points at the clock edges were limited by the truncation error of
+  small device charges, whose tolerance is reltol times the charge tolerance while the charge is
+  below it, so the larger tolerance cut the iterations by a third. It was taken out again: with
+  the bootstrapped switches in, the ss_hot run at vin_fs = 0 stopped with "timestep too small"
+  at 2.06 us on phi1 in a clean-clone CI run, and the run at the default tolerance is the one
+  that converges at every corner.
 - The step limit stays at 0.5 ns. A 2 ns limit saved about 4 % of the iterations, but with it the
   ss_cold run at vin_fs = -0.5 stopped with "timestep too small" at 2.235 us (node phi1). The same
   deck with 0.5 ns, and with 2 ns at the default charge tolerance, both ran through.
@@ -69,3 +71,25 @@ switches in the netlist. The switches add about 70 MOS, which at the present ite
 would bring the ratio to about 0.69. What is left is in the OTA cores (152 MOS), the switches
 (96 MOS) and the bias (51 MOS), and in the clock edges, where the modulator still takes about 110
 time points a cycle.
+
+## With the bootstrapped switches
+
+The version with the bootstrapped switches (406 + 52 = 458 MOS) was timed the same way against the
+first build: both decks for tt and vin_fs = 0 started together on one machine, one ngspice each,
+while other simulations shared the cores.
+
+| | first build | with the switches | ratio |
+|---|---|---|---|
+| accepted time points | 44,180 | 33,439 | 0.76 |
+| CPU time (s), 50 fC charge tolerance | 518 | 383 | 0.74 |
+| wall time (s) | 649 | 467 | |
+
+The first build ran its last 182 s alone after the other run had ended, under a lighter load,
+which flatters it. Those figures used the 50 fC charge tolerance. With the default tolerance,
+which this version keeps, the same side-by-side comparison gave 546 CPU-seconds for the first
+build against 580 for this version (697 and 741 s of wall time), a ratio of 1.06: the
+bootstrapped switches and their drivers take back everything that the clock driver saved. The
+0.4 budget is missed. This is the first recorded attempt at that budget.
+
+The next cuts to try are the time points at the clock edges (about 110 a cycle) and the device
+count of the switch drivers and the bias generator's trim mirrors.

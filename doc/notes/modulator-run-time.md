@@ -7,6 +7,6 @@ Cause: about 480 MOS with the kit's PSP model at about 43,000 time points. The c
 unit instances added 580 more (see bias-mirror-device-count.md), and a global reltol of 1e-4
 more than doubled the time (see transient-stalls-at-slow-corners.md); both are fixed.
 
-Still open: the largest share left is the clock driver, so a clock driver with fewer devices is
-the next thing to try. The 15 corner runs of `mod_dc` take about 100 CPU-minutes, about 13
-minutes on 8 cores.
+The clock driver has since been rebuilt with 84 MOS and the transient takes a 50 fC charge
+tolerance; the side-by-side figures against this first build are in
+modulator-run-time-ratio.md.
