@@ -1,0 +1,584 @@
+"""Draws the OTA core (cells/ota_core.spice) into build/layout/ota_core.gds."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import tempfile
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# layers (number, datatype)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+METAL2_PIN, METAL2_TEXT = (10, 2), (10, 25)
+
+# every length below is in nm
+VIA = 190
+TOPVIA = 420
+PAD = 500
+STUB = 200
+TRACK = 300
+POWER_TRACK = 600
+POWER_TRUNK = 1000
+SPACE = 300
+PIECE_GAP = 500
+WELL_GAP = 2500
+POWER = {"vdd", "vss"}
+
+# stub positions below a piece's active: source comb and its via stack
+COMB_BOTTOM, COMB_TOP, COMB_VIA = -700, -440, -570
+PIECE_BOTTOM = -820
+
+
+def box(layer, x0, y0, x1, y1):
+    return (layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def square(layer, x, y, size):
+    half = size // 2
+    return box(layer, x - half, y - half, x - half + size, y - half + size)
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+# kit devices
+
+class Kit:
+    """The kit's PCells, drawn one at a time by KLayout and handed over as flat boxes."""
+
+    def __init__(self):
+        library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+        sys.path[:0] = [library, os.path.join(library, "pycell4klayout-api/source/python")]
+        import klayout.db as db
+        sys.modules.setdefault("pya", db)
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.db = db
+        self.library = db.Library.library_by_name("SG13_dev")
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cache = {}
+
+    def cell(self, name, **parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.cache:
+            declaration = self.library.layout().pcell_declaration(name)
+            variant = self.layout.add_pcell_variant(self.library, declaration.id(), parameters)
+            shapes = []
+            cell = self.layout.cell(variant)
+            for index in self.layout.layer_indexes():
+                info = self.layout.get_info(index)
+                for found in cell.begin_shapes_rec(index):
+                    shape = found.shape()
+                    # pin shapes and labels stay out: the top cell carries its own
+                    if shape.is_text() or info.datatype == 2:
+                        continue
+                    polygon = shape.polygon.transformed(found.trans())
+                    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+                    shapes.append(((info.layer, info.datatype), points))
+            self.cache[key] = shapes
+        return self.cache[key]
+
+
+def bounds(shapes, layer):
+    found = []
+    for shape_layer, points in shapes:
+        if shape_layer == layer:
+            xs, ys = [p[0] for p in points], [p[1] for p in points]
+            found.append((min(xs), min(ys), max(xs), max(ys)))
+    return found
+
+
+# pieces: one device or tap, drawn at its own origin, with stubs that run down to the channel
+
+@dataclass
+class Piece:
+    name: str
+    kind: str                      # n, p or passive
+    polygons: list = field(default_factory=list)   # (layer, points) from the kit
+    boxes: list = field(default_factory=list)      # (layer, x0, y0, x1, y1)
+    stubs: list = field(default_factory=list)      # (net, x, top)
+    left: int = 0
+    right: int = 0
+    active: tuple = (0, 0)
+    well: str | None = None
+    height: int = 0
+
+
+def via_stack(piece, x, y, top_layer_via=VIA1):
+    """Via1 and Via2 with a Metal2 pad, landing a Metal1 terminal on the Metal3 stub."""
+    piece.boxes += [square(VIA1, x, y, VIA), square(METAL2, x, y, PAD), square(VIA2, x, y, VIA)]
+
+
+def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
+    polygons = kit.cell("nmos" if kind == "n" else "pmos", w=f"{finger * fingers / 1000:g}u",
+                        l=f"{length / 1000:g}u", ng=fingers)
+    strips = sorted(b for b in bounds(polygons, METAL1) if b[1] == 0 and b[3] == finger)
+    strips = sorted(set(strips))
+    gates = sorted(set(bounds(polygons, GATPOLY)))
+    activ = bounds(polygons, ACTIV)
+    width = max(b[2] for b in activ)
+    assert len(strips) == fingers + 1 and len(gates) == fingers, name
+
+    center = snap(width / 2)
+    left, right = min(0, center - 900), max(width, center + 900)
+    piece = Piece(name, kind, polygons, left=left, right=right, active=(0, width), height=finger + 730)
+    boxes = piece.boxes
+
+    # source comb below the active
+    boxes.append(box(METAL1, left + 100, COMB_BOTTOM, right - 100, COMB_TOP))
+    for x0, _, x1, _ in strips[0::2]:
+        boxes.append(box(METAL1, x0, COMB_TOP, x1, 0))
+
+    # drain bus over the active
+    drain_y = snap(finger / 2)
+    boxes.append(box(METAL2, left + 100, drain_y - 150, right - 100, drain_y + 150))
+    for x0, _, x1, _ in strips[1::2]:
+        middle = (x0 + x1) // 2
+        boxes.append(box(METAL1, middle - 105, drain_y - 145, middle + 105, drain_y + 145))
+        boxes.append(square(VIA1, middle, drain_y, VIA))
+
+    # gate bar above the active
+    bar_left, bar_right = gates[0][0], gates[-1][2]
+    if bar_right - bar_left < 300:
+        middle = (bar_left + bar_right) // 2
+        bar_left, bar_right = middle - 150, middle + 150
+    for x0, _, x1, _ in gates:
+        boxes.append(box(GATPOLY, x0, finger, x1, finger + 300))
+    boxes.append(box(GATPOLY, bar_left, finger + 300, bar_right, finger + 660))
+    x = bar_left + 70
+    while x + 160 <= bar_right - 70:
+        boxes.append(box(CONT, x, finger + 400, x + 160, finger + 560))
+        x += 400
+    boxes.append(box(METAL1, left + 100, finger + 350, right - 100, finger + 610))
+
+    # stubs
+    source_x, gate_x, drain_x = left + 300, snap((left + right) / 2), right - 300
+    via_stack(piece, source_x, COMB_VIA)
+    boxes.append(square(VIA2, drain_x, drain_y, VIA))
+    via_stack(piece, gate_x, finger + 480)
+    piece.stubs = [(source, source_x, COMB_VIA), (drain, drain_x, drain_y), (gate, gate_x, finger + 480)]
+    return piece
+
+
+def tap(kit, name, kind, net):
+    """A 1 um square tie: ptap1 to the substrate, ntap1 to its well."""
+    polygons = kit.cell("ptap1" if kind == "n" else "ntap1", w="1u", l="1u")
+    piece = Piece(name, kind, polygons, left=-400, right=1400, active=(0, 1000), height=1000)
+    via_stack(piece, 500, 500)
+    piece.stubs = [(net, 500, 500)]
+    return piece
+
+
+def resistor(kit, name, length, first, second):
+    """An rppd laid on its side, first terminal on the left."""
+    polygons = kit.cell("rppd", w="0.5u", l=f"{length / 1000:g}u")
+    # rotate by +90 degrees, then move the body to start at x = 0
+    turned = [(layer, [(-y, x) for x, y in points]) for layer, points in polygons]
+    low_x = min(x for _, points in turned for x, _ in points)
+    turned = [(layer, [(x - low_x, y) for x, y in points]) for layer, points in turned]
+    pads = sorted(set(bounds(turned, METAL1)))
+    width = max(x for _, points in turned for x, _ in points)
+    piece = Piece(name, "passive", turned, left=0, right=width, height=700)
+    ends = [pads[0], pads[-1]]
+    # the rotation puts the PCell's first contact (its pin 1) on the right
+    for net, (x0, y0, x1, y1) in zip((second, first), ends):
+        x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        via_stack(piece, x, y)
+        piece.stubs.append((net, x, y))
+    return piece
+
+
+def capacitor(kit, name, side, top, bottom):
+    """A cap_cmim, its top plate taken out on TopMetal1 below the plate and down to Metal3."""
+    polygons = kit.cell("cmim", w=f"{side / 1000:g}u", l=f"{side / 1000:g}u")
+    piece = Piece(name, "passive", polygons, left=-1000, right=side + 1000, height=side + 600)
+    boxes = piece.boxes
+    bottom_x, top_x = 400, max(2800, side // 2)
+    top_y, bottom_y = -2600, -1500
+
+    # top plate: TopMetal1 strip, TopVia1 onto a Metal5 island, then Via4 and Via3
+    boxes.append(box(TOPMETAL1, top_x - 820, -3600, top_x + 820, 600))
+    boxes.append(box(METAL5, top_x - 820, -3600, top_x + 820, -1600))
+    boxes.append(square(TOPVIA1, top_x, top_y, TOPVIA))
+
+    # bottom plate: a Metal5 tab below the plate
+    boxes.append(box(METAL5, bottom_x - 400, -2000, bottom_x + 400, -600))
+
+    for x, y in ((top_x, top_y), (bottom_x, bottom_y)):
+        boxes += [square(VIA4, x, y, VIA), square(METAL4, x, y, PAD), square(VIA3, x, y, VIA)]
+    piece.stubs = [(top, top_x, top_y), (bottom, bottom_x, bottom_y)]
+    return piece
+
+
+# rows and channels
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    left: list
+    center: list
+    right: list
+    tracks: list                   # lists of nets that share one track, top first
+
+
+def place_run(pieces, start):
+    """Positions of pieces laid left to right from start, and the run's right end.
+
+    PMOS pieces on different wells keep NW.b1 (1.8 um) between their wells, which reach 0.31 um past
+    the active.
+    """
+    positions, x, previous, previous_x = [], start, None, 0
+    for piece in pieces:
+        offset = x - piece.left
+        if previous is not None and piece.kind == previous.kind == "p" and piece.well != previous.well:
+            offset = max(offset, previous_x + previous.active[1] + 2 * 310 + 1800 - piece.active[0])
+        positions.append(offset)
+        x = offset + piece.right + PIECE_GAP
+        previous, previous_x = piece, offset
+    return positions, x - PIECE_GAP
+
+
+class Drawing:
+    def __init__(self, gap):
+        self.boxes = []
+        self.polygons = []
+        self.gap = gap             # half width of the centre column
+        self.segments = defaultdict(list)   # (channel, net) -> [x of stubs]
+        self.track_y = {}          # (channel, net) -> y
+        self.channels = []
+        self.labels = []
+
+    def add_piece(self, piece, x, y, channel):
+        for layer, points in piece.polygons:
+            self.polygons.append((layer, [(px + x, py + y) for px, py in points]))
+        for layer, x0, y0, x1, y1 in piece.boxes:
+            self.boxes.append((layer, x0 + x, y0 + y, x1 + x, y1 + y))
+        for net, sx, sy in piece.stubs:
+            self.segments[(channel, net)].append((sx + x, sy + y))
+
+    def row(self, row, y):
+        """Places a row with its active bottom at y: the stack column centred, the sides against it."""
+        placed = []
+        if row.center:
+            _, width = place_run(row.center, 0)
+            placed += list(zip(row.center, place_run(row.center, -width // 2)[0]))
+        if row.left:
+            _, width = place_run(row.left, 0)
+            placed += list(zip(row.left, place_run(row.left, -self.gap - width)[0]))
+        if row.right:
+            placed += list(zip(row.right, place_run(row.right, self.gap)[0]))
+        for piece, x in placed:
+            self.add_piece(piece, x, y, row.name)
+        self.wells(placed, y)
+
+    def wells(self, placed, y):
+        groups = []
+        for piece, x in sorted(placed, key=lambda item: item[1]):
+            if piece.kind != "p":
+                continue
+            if groups and groups[-1][0] == piece.well and x + piece.active[0] - groups[-1][2] < 1800:
+                groups[-1][2] = x + piece.active[1]
+                groups[-1][3] = max(groups[-1][3], piece.height - 730)
+                groups[-1][4].append(piece)
+            else:
+                groups.append([piece.well, x + piece.active[0], x + piece.active[1], piece.height - 730, [piece]])
+        for net, x0, x1, top, members in groups:
+            assert any(member.name.startswith("tap") for member in members), f"well {net} has no tie"
+            self.boxes.append(box(NWELL, x0 - 310, y - 310, x1 + 310, y + max(top, 1000) + 310))
+
+
+def build(arguments):
+    kit = Kit()
+    n = lambda *a: mos(kit, *a[:1], "n", *a[1:])
+    p = lambda *a: mos(kit, *a[:1], "p", *a[1:])
+    counter = defaultdict(int)
+
+    def ptap():
+        counter["ptap"] += 1
+        return tap(kit, f"tap_n{counter['ptap']}", "n", "vss")
+
+    def ntap(net):
+        counter["ntap"] += 1
+        piece = tap(kit, f"tap_p{counter['ntap']}", "p", net)
+        piece.well = net
+        return piece
+
+    def well(piece, net):
+        piece.well = net
+        return piece
+
+    # finger width, length and count, drain, gate, source (all in nm)
+    def boost_n_pmos(i):
+        return [ntap("vdd"),
+                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
+                ntap(f"cs{i}n"),
+                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n")]
+
+    def boost_n_nmos(i):
+        return [ptap(),
+                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
+                n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
+                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
+                n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
+                ptap()]
+
+    def boost_p_pmos(i):
+        return [ntap("vdd"),
+                well(p(f"bp{i}_sa", 4500, 500, 1, f"fa{i}p", "bp", "vdd"), "vdd"),
+                well(p(f"bp{i}_sb", 4500, 500, 1, f"fb{i}p", "bp", "vdd"), "vdd"),
+                ntap(f"fa{i}p"),
+                well(p(f"bp{i}_ca", 4000, 130, 1, f"nc{i}p", "bcp", f"fa{i}p"), f"fa{i}p"),
+                well(p(f"bp{i}_cb", 4000, 130, 1, f"gp{i}", "bcp", f"fb{i}p"), f"fb{i}p"),
+                ntap(f"fb{i}p")]
+
+    def boost_p_nmos(i):
+        return [ptap(),
+                n(f"bp{i}_t", 1200, 500, 1, f"cs{i}p", "ibias", "vss"),
+                n(f"bp{i}_a", 3000, 300, 1, f"fa{i}p", "refp", f"cs{i}p"),
+                n(f"bp{i}_b", 3000, 300, 1, f"fb{i}p", f"xp{i}", f"cs{i}p"),
+                n(f"bp{i}_ma", 1000, 500, 1, f"nc{i}p", f"nc{i}p", "vss"),
+                n(f"bp{i}_mb", 1000, 500, 1, f"gp{i}", f"nc{i}p", "vss"),
+                ptap()]
+
+    # stack: loads and cascodes interdigitated, input pair ABBA with dummies
+    def load(side):
+        return well(p(f"ld{side}", 5000, 300, 2, f"xp{side}", "cmc", "vdd"), "vdd")
+
+    loads = [ntap("vdd")]
+    for index, side in enumerate("122112211221"):
+        loads.append(load(side))
+        if index == 5:
+            loads.append(ntap("vdd"))
+    loads.append(ntap("vdd"))
+
+    def pcas(side):
+        return well(p(f"cp{side}", 5000, 130, 4, "outn" if side == "1" else "outp", f"gp{side}", f"xp{side}"),
+                    f"xp{side}")
+
+    cascodes_p = [ntap("xp1"), pcas("1"), pcas("2"), ntap("xp2"), pcas("2"), pcas("1"), ntap("xp1")]
+
+    def ncas(side):
+        return n(f"cn{side}", 5000, 130, 2, "outn" if side == "1" else "outp", f"gn{side}", f"xn{side}")
+
+    cascodes_n = [ptap(), ncas("1"), ncas("2"), ncas("2"), ncas("1"), ptap()]
+
+    def pair(side):
+        return n(f"in{side}", 4000, 200, 4, f"xn{side}", "inp" if side == "1" else "inn", "tail")
+
+    dummy = lambda: n("dummy", 4000, 200, 2, "vss", "vss", "vss")
+    inputs = [ptap(), dummy()] + [pair(side) for side in "12211221"] + [dummy(), ptap()]
+    tails = [ptap(), n("tail", 2000, 500, 13, "tail", "ibias", "vss"), ptap(),
+             n("tail", 2000, 500, 13, "tail", "ibias", "vss"), ptap()]
+
+    # local references: one group, redrawn from this list when the references change
+    references_p = [ntap("vdd"),
+                    well(p("bpd", 6000, 500, 1, "bp", "bp", "vdd"), "vdd"),
+                    well(p("rp", 6000, 500, 1, "vcmi", "bp", "vdd"), "vdd"),
+                    well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
+                    well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
+                    well(p("vr", 5000, 300, 1, "vbref", "vbref", "vdd"), "vdd"),
+                    well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
+                    ntap("vdd")]
+    references_n = [ptap(),
+                    n("bd", 2000, 500, 1, "ibias", "ibias", "vss"),
+                    n("bn1", 2000, 500, 1, "bp", "ibias", "vss"),
+                    n("pn", 2000, 500, 1, "refp", "ibias", "vss"),
+                    n("vn", 2000, 500, 1, "vbref", "ibias", "vss"),
+                    n("cpn", 2000, 500, 1, "bcp", "ibias", "vss"),
+                    n("cnd", 500, 1000, 1, "bcn", "bcn", "vss"),
+                    ptap(),
+                    n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail")]
+    resistors_left = [resistor(kit, "rt", 38000, "rtail", "vss")]
+    resistors_right = [resistor(kit, "pr", 42000, "vdd", "refp")]
+    resistors_center = [resistor(kit, "nr", 54000, "refn", "vss")]
+
+    # CMFB switches (a, b, enable) and capacitors
+    switches = [("ap", "vcmo", "p1"), ("cbp", "vbref", "p1"), ("an", "vcmo", "p1"), ("cbn", "vbref", "p1"),
+                ("ap", "outp", "p2"), ("cbp", "cmc", "p2"), ("an", "outn", "p2"), ("cbn", "cmc", "p2")]
+    switches_n = [ptap()]
+    switches_p = [ntap("vdd")]
+    for index, (a, b, enable) in enumerate(switches, 1):
+        switches_n.append(n(f"s{index}n", 300, 130, 1, a, enable, b))
+        switches_p.append(well(p(f"s{index}p", 600, 130, 1, a, enable + "b", b), "vdd"))
+        if index == 4:
+            switches_n.append(ptap())
+    switches_n += [n("s9n", 1400, 130, 1, "cmc", "rs", "vbref"), ptap()]
+    switches_p += [well(p("s9p", 2800, 130, 1, "cmc", "rsb", "vbref"), "vdd"), ntap("vdd")]
+    capacitors = [capacitor(kit, "csp", 3650, "ap", "cbp"), capacitor(kit, "ccp", 6300, "outp", "cmc"),
+                  capacitor(kit, "cv", 18000, "vcmi", "vss"),
+                  capacitor(kit, "ccn", 6300, "outn", "cmc"), capacitor(kit, "csn", 3650, "an", "cbn")]
+
+    mirror = lambda pieces: list(reversed(pieces))
+    rows = [
+        Row("top", "p", references_p, [], switches_p,
+            [["vdd"], ["bp", "p1b"], ["vcmi", "p2b"], ["refn", "rsb"], ["vbref"], ["bcn", "ap"], ["bcp", "an"],
+             ["cbp"], ["cbn"], ["vcmo"], ["outp"], ["outn"], ["cmc"]]),
+        Row("load", "p", boost_p_pmos(1), loads, mirror(boost_p_pmos(2)),
+            [["vdd"], ["bp"], ["bcp"], ["cmc"], ["xp1"], ["xp2"], ["fa1p", "fa2p"], ["fb1p", "fb2p"],
+             ["nc1p", "nc2p"], ["gp1"], ["gp2"]]),
+        Row("pcas", "p", boost_n_pmos(1), cascodes_p, mirror(boost_n_pmos(2)),
+            [["vdd"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"], ["fa1n", "fa2n"],
+             ["fb1n", "fb2n"], ["xn1"], ["xn2"], ["gp1"], ["gp2"], ["xp1"], ["xp2"], ["outn"], ["outp"]]),
+        Row("ncas", "n", boost_p_nmos(1), cascodes_n, mirror(boost_p_nmos(2)),
+            [["vss"], ["ibias"], ["refp"], ["cs1p", "cs2p"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"],
+             ["xp1"], ["xp2"], ["gp1"], ["gp2"], ["gn1"], ["gn2"], ["xn1"], ["xn2"], ["outn"], ["outp"]]),
+        Row("pair", "n", boost_n_nmos(1), inputs, mirror(boost_n_nmos(2)),
+            [["vss"], ["ibias"], ["bcn"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"],
+             ["xn1"], ["xn2"], ["inp"], ["inn"], ["tail"]]),
+        Row("tail", "n", references_n, tails, switches_n,
+            [["vss"], ["ibias", "p1"], ["tail", "p2"], ["bp", "rs"], ["refp", "vcmo"], ["vbref"], ["bcp", "ap"],
+             ["bcn", "an"], ["vcmi", "cbp"], ["rtail", "cbn"], ["cmc"], ["outp"], ["outn"]]),
+        Row("res", "passive", resistors_left, [], resistors_right,
+            [["rtail"], ["refp"], ["vdd"], ["vss"]]),
+        Row("res2", "passive", [], resistors_center, [], [["refn"], ["vss"]]),
+        Row("cap", "passive", [], capacitors, [],
+            [["ap"], ["cbp"], ["outp"], ["cmc"], ["vcmi"], ["vss"], ["outn"], ["an"], ["cbn"]]),
+    ]
+
+    stack = max(place_run(row.center, 0)[1] for row in rows if row.center)
+    drawing = Drawing(gap=stack // 2 + arguments.gap)
+    y = 0
+    channel_bottoms = {}
+    for row in rows:
+        pieces = row.left + row.center + row.right
+        top = max(piece.height for piece in pieces)
+        y -= top + 600
+        drawing.row(row, y)
+        track_y = y + PIECE_BOTTOM - 400
+        if row.name == "cap":
+            track_y = y - 4200
+        for nets in row.tracks:
+            width = POWER_TRACK if any(net in POWER for net in nets) else TRACK
+            track_y -= width // 2
+            for net in nets:
+                drawing.track_y[(row.name, net)] = track_y
+            track_y -= width // 2 + SPACE
+        y = track_y
+        drawing.channels.append(row.name)
+        needed = {net for piece in pieces for net, _, _ in piece.stubs}
+        listed = {net for nets in row.tracks for net in nets}
+        assert needed <= listed, f"row {row.name} lacks tracks for {sorted(needed - listed)}"
+
+    wire(drawing, rows, arguments)
+    return drawing
+
+
+# channel tracks and the two spines
+
+def wire(drawing, rows, arguments):
+    channels_of = defaultdict(set)
+    for (channel, net) in drawing.segments:
+        channels_of[net].add(channel)
+
+    xs = [b[1] for b in drawing.boxes] + [b[3] for b in drawing.boxes]
+    device_left, device_right = min(xs), max(xs)
+
+    # trunks, the innermost first
+    left = ["vss", "vdd", "ibias", "bp", "bcp", "bcn", "refn", "refp", "vcmi", "rtail", "tail", "inp",
+            "xp1", "xn1", "gp1", "gn1", "fa1p", "fb1p", "nc1p", "fa1n", "fb1n", "nc1n", "outn"]
+    right = ["vss", "vdd", "cmc", "vbref", "xp2", "xn2", "gp2", "gn2", "fa2p", "fb2p", "nc2p", "fa2n", "fb2n",
+             "nc2n", "outp", "ap", "an", "cbp", "cbn", "vcmo", "inn"]
+    trunk_x = defaultdict(list)
+    x = device_left - 1500
+    for net in left:
+        width = POWER_TRUNK if net in POWER else TRACK
+        trunk_x[net].append((x - width // 2, width))
+        x -= width + SPACE
+    x = device_right + 1500
+    for net in right:
+        width = POWER_TRUNK if net in POWER else TRACK
+        trunk_x[net].append((x + width // 2, width))
+        x += width + SPACE
+
+    def joined(net):
+        return net in trunk_x and (len(channels_of[net]) > 1 or net in POWER)
+
+    unserved = [net for net, channels in channels_of.items() if len(channels) > 1 and net not in trunk_x]
+    assert not unserved, f"nets in several channels without a trunk: {unserved}"
+
+    # tracks: from the stubs to the trunks
+    spans = {}
+    for (channel, net), stubs in drawing.segments.items():
+        y = drawing.track_y[(channel, net)]
+        width = POWER_TRACK if net in POWER else TRACK
+        points = [sx for sx, _ in stubs]
+        if joined(net):
+            points += [tx for tx, _ in trunk_x[net]]
+        x0, x1 = min(points) - 250, max(points) + 250
+        spans[(channel, net)] = (x0, x1)
+        drawing.boxes.append(box(METAL2, x0, y - width // 2, x1, y + width // 2))
+        for sx, sy in stubs:
+            drawing.boxes.append(box(METAL3, sx - STUB // 2, y - 150, sx + STUB // 2, sy + 145))
+            drawing.boxes.append(square(VIA2, sx, y, VIA))
+        if joined(net):
+            for tx, _ in trunk_x[net]:
+                for offset in ((-220, 220) if net in POWER else (0,)):
+                    drawing.boxes.append(square(VIA2, tx + offset, y, VIA))
+
+    # tracks that share a row must not touch
+    by_track = defaultdict(list)
+    for (channel, net), (x0, x1) in spans.items():
+        by_track[(channel, drawing.track_y[(channel, net)])].append((x0, x1, net))
+    for key, found in by_track.items():
+        found.sort()
+        for (a0, a1, a), (b0, b1, b) in zip(found, found[1:]):
+            assert b0 - a1 >= 400, f"tracks {a} and {b} overlap in channel {key[0]}"
+
+    for net, trunks in trunk_x.items():
+        if not joined(net):
+            continue
+        ys = [drawing.track_y[(channel, net)] for channel in channels_of[net]]
+        for tx, width in trunks:
+            drawing.boxes.append(box(METAL3, tx - width // 2, min(ys) - 400, tx + width // 2, max(ys) + 400))
+
+    # port labels on the Metal2 tracks
+    ports = "inp inn outp outn vcmi ibias p1 p1b p2 p2b rs rsb vcmo vdd vss".split()
+    for net in ports:
+        channel = next(channel for channel in drawing.channels if (channel, net) in spans)
+        x0, x1 = spans[(channel, net)]
+        y = drawing.track_y[(channel, net)]
+        drawing.boxes.append(box(METAL2_PIN, x0, y - 100, x0 + 400, y + 100))
+        drawing.labels.append((net, x0 + 200, y))
+
+
+def write(drawing, path):
+    library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("ota_core")
+    for layer, points in drawing.polygons:
+        cell.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in points], layer=layer[0], datatype=layer[1]))
+    for layer, x0, y0, x1, y1 in drawing.boxes:
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+    for text, x, y in drawing.labels:
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/ota_core.gds")
+    parser.add_argument("--gap", type=int, default=2500, help="space each side of the stack column (nm)")
+    arguments = parser.parse_args()
+    drawing = build(arguments)
+    write(drawing, arguments.out)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
