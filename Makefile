@@ -1,15 +1,18 @@
 # KINOTA build and sign-off
 
 PYTHON ?= python3
+# the interpreter with the klayout module, which draws the kit's PCells
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup modulator unit signoff test tables plots pending crossings
+.PHONY: all setup modulator unit signoff test tables plots pending crossings layout layout-image
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check gdstk
 
 # whole modulator at typical, three DC inputs
 modulator: setup
@@ -18,7 +21,17 @@ modulator: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# OTA core layout and the two kit rules measured on it; a missed rule fails the build
+layout: setup
+	$(PYTHON_EXE) layout/ota_core.py --out build/layout/ota_core.gds
+	@$(PYTHON) -m kinota.layout_rules build/layout/ota_core.gds > build/layout/ota_core_rules.txt; \
+		status=$$?; cat build/layout/ota_core_rules.txt; exit $$status
+
+# picture of the drawn core for the docs; the output is committed
+layout-image: layout
+	$(PYTHON_EXE) tools/layout_image.py build/layout/ota_core.gds doc/ota_core_layout.png
+
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -83,6 +83,10 @@ class Kit:
                     # pin shapes and labels stay out: the top cell carries its own
                     if shape.is_text() or info.datatype == 2:
                         continue
+                    # ntap1 brings an nBuLay square, whose union with the one that the deck grows
+                    # from NWell leaves slivers (NBL.a); a plain well tie needs none
+                    if (info.layer, info.datatype) == (32, 0):
+                        continue
                     polygon = shape.polygon.transformed(found.trans())
                     points = [(point.x, point.y) for point in polygon.each_point_hull()]
                     shapes.append(((info.layer, info.datatype), points))
@@ -130,8 +134,9 @@ def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
     width = max(b[2] for b in activ)
     assert len(strips) == fingers + 1 and len(gates) == fingers, name
 
+    # 0.35 um beside the active keeps neighbouring pSD apart (pSD.b)
     center = snap(width / 2)
-    left, right = min(0, center - 900), max(width, center + 900)
+    left, right = min(-350, center - 900), max(width + 350, center + 900)
     piece = Piece(name, kind, polygons, left=left, right=right, active=(0, width), height=finger + 730)
     boxes = piece.boxes
 
@@ -143,9 +148,10 @@ def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
     # drain bus over the active
     drain_y = snap(finger / 2)
     boxes.append(box(METAL2, left + 100, drain_y - 150, right - 100, drain_y + 150))
+    # drain strips widened to take Via1, and long enough for M1.d on short fingers
     for x0, _, x1, _ in strips[1::2]:
         middle = (x0 + x1) // 2
-        boxes.append(box(METAL1, middle - 105, drain_y - 145, middle + 105, drain_y + 145))
+        boxes.append(box(METAL1, middle - 105, min(0, drain_y - 225), middle + 105, max(finger, drain_y + 225)))
         boxes.append(square(VIA1, middle, drain_y, VIA))
 
     # gate bar above the active
@@ -204,11 +210,13 @@ def capacitor(kit, name, side, top, bottom):
     polygons = kit.cell("cmim", w=f"{side / 1000:g}u", l=f"{side / 1000:g}u")
     piece = Piece(name, "passive", polygons, left=-1000, right=side + 1000, height=side + 600)
     boxes = piece.boxes
-    bottom_x, top_x = 400, max(2800, side // 2)
+    # the PCell's TopMetal1 covers its Vmim array only, which can be smaller than the MIM
+    plate = bounds(polygons, TOPMETAL1)[0]
+    bottom_x, top_x = 400, plate[2] - 820
     top_y, bottom_y = -2600, -1500
 
     # top plate: TopMetal1 strip, TopVia1 onto a Metal5 island, then Via4 and Via3
-    boxes.append(box(TOPMETAL1, top_x - 820, -3600, top_x + 820, 600))
+    boxes.append(box(TOPMETAL1, top_x - 820, -3600, top_x + 820, plate[1] + 600))
     boxes.append(box(METAL5, top_x - 820, -3600, top_x + 820, -1600))
     boxes.append(square(TOPVIA1, top_x, top_y, TOPVIA))
 
@@ -519,7 +527,8 @@ def wire(drawing, rows, arguments):
         points = [sx for sx, _ in stubs]
         if joined(net):
             points += [tx for tx, _ in trunk_x[net]]
-        x0, x1 = min(points) - 250, max(points) + 250
+        margin = 600 if joined(net) and net in POWER else 250
+        x0, x1 = min(points) - margin, max(points) + margin
         spans[(channel, net)] = (x0, x1)
         drawing.boxes.append(box(METAL2, x0, y - width // 2, x1, y + width // 2))
         for sx, sy in stubs:
