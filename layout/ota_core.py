@@ -411,9 +411,9 @@ def build(arguments):
                     n("cnd", 500, 1000, 1, "bcn", "bcn", "vss"),
                     ptap(),
                     n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail")]
-    resistors_left = [resistor(kit, "rt", 38000, "rtail", "vss")]
-    resistors_right = [resistor(kit, "pr", 42000, "vdd", "refp")]
-    resistors_center = [resistor(kit, "nr", 54000, "refn", "vss")]
+    resistors_tail = [resistor(kit, "rt", 38000, "rtail", "vss")]
+    resistors_refp = [resistor(kit, "pr", 42000, "vdd", "refp")]
+    resistors_refn = [resistor(kit, "nr", 54000, "refn", "vss")]
 
     # CMFB switches (a, b, enable) and capacitors
     switches = [("ap", "vcmo", "p1"), ("cbp", "vbref", "p1"), ("an", "vcmo", "p1"), ("cbn", "vbref", "p1"),
@@ -451,9 +451,9 @@ def build(arguments):
         Row("tail", "n", references_n, tails, switches_n,
             [["vss"], ["ibias", "p1"], ["tail", "p2"], ["bp", "rs"], ["refp", "vcmo"], ["vbref"], ["bcp", "ap"],
              ["bcn", "an"], ["vcmi", "cbp"], ["rtail", "cbn"], ["cmc"], ["outp"], ["outn"]]),
-        Row("res", "passive", resistors_left, [], resistors_right,
-            [["rtail"], ["refp"], ["vdd"], ["vss"]]),
-        Row("res2", "passive", [], resistors_center, [], [["refn"], ["vss"]]),
+        Row("res_tail", "passive", [], resistors_tail, [], [["rtail"], ["vss"]]),
+        Row("res_refp", "passive", [], resistors_refp, [], [["refp"], ["vdd"]]),
+        Row("res_refn", "passive", [], resistors_refn, [], [["refn"], ["vss"]]),
         Row("cap", "passive", [], capacitors, [],
             [["ap"], ["cbp"], ["outp"], ["cmc"], ["vcmi"], ["vss"], ["outn"], ["an"], ["cbn"]]),
     ]
