@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,7 +30,6 @@ POWER_TRACK = 600
 POWER_TRUNK = 1000
 SPACE = 300
 PIECE_GAP = 500
-WELL_GAP = 2500
 POWER = {"vdd", "vss"}
 
 # stub positions below a piece's active: source comb and its via stack
@@ -119,8 +117,8 @@ class Piece:
     height: int = 0
 
 
-def via_stack(piece, x, y, top_layer_via=VIA1):
-    """Via1 and Via2 with a Metal2 pad, landing a Metal1 terminal on the Metal3 stub."""
+def via_stack(piece, x, y):
+    """Via1 and Via2 with a Metal2 pad, from a Metal1 terminal up to its Metal3 stub."""
     piece.boxes += [square(VIA1, x, y, VIA), square(METAL2, x, y, PAD), square(VIA2, x, y, VIA)]
 
 
@@ -234,7 +232,6 @@ def capacitor(kit, name, side, top, bottom):
 @dataclass
 class Row:
     name: str
-    kind: str
     left: list
     center: list
     right: list
@@ -433,28 +430,28 @@ def build(arguments):
 
     mirror = lambda pieces: list(reversed(pieces))
     rows = [
-        Row("top", "p", references_p, [], switches_p,
+        Row("top", references_p, [], switches_p,
             [["vdd"], ["bp", "p1b"], ["vcmi", "p2b"], ["refn", "rsb"], ["vbref"], ["bcn", "ap"], ["bcp", "an"],
              ["cbp"], ["cbn"], ["vcmo"], ["outp"], ["outn"], ["cmc"]]),
-        Row("load", "p", boost_p_pmos(1), loads, mirror(boost_p_pmos(2)),
+        Row("load", boost_p_pmos(1), loads, mirror(boost_p_pmos(2)),
             [["vdd"], ["bp"], ["bcp"], ["cmc"], ["xp1"], ["xp2"], ["fa1p", "fa2p"], ["fb1p", "fb2p"],
              ["nc1p", "nc2p"], ["gp1"], ["gp2"]]),
-        Row("pcas", "p", boost_n_pmos(1), cascodes_p, mirror(boost_n_pmos(2)),
+        Row("pcas", boost_n_pmos(1), cascodes_p, mirror(boost_n_pmos(2)),
             [["vdd"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"], ["fa1n", "fa2n"],
              ["fb1n", "fb2n"], ["xn1"], ["xn2"], ["gp1"], ["gp2"], ["xp1"], ["xp2"], ["outn"], ["outp"]]),
-        Row("ncas", "n", boost_p_nmos(1), cascodes_n, mirror(boost_p_nmos(2)),
+        Row("ncas", boost_p_nmos(1), cascodes_n, mirror(boost_p_nmos(2)),
             [["vss"], ["ibias"], ["refp"], ["cs1p", "cs2p"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"],
              ["xp1"], ["xp2"], ["gp1"], ["gp2"], ["gn1"], ["gn2"], ["xn1"], ["xn2"], ["outn"], ["outp"]]),
-        Row("pair", "n", boost_n_nmos(1), inputs, mirror(boost_n_nmos(2)),
+        Row("pair", boost_n_nmos(1), inputs, mirror(boost_n_nmos(2)),
             [["vss"], ["ibias"], ["bcn"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"],
              ["xn1"], ["xn2"], ["inp"], ["inn"], ["tail"]]),
-        Row("tail", "n", references_n, tails, switches_n,
+        Row("tail", references_n, tails, switches_n,
             [["vss"], ["ibias", "p1"], ["tail", "p2"], ["bp", "rs"], ["refp", "vcmo"], ["vbref"], ["bcp", "ap"],
              ["bcn", "an"], ["vcmi", "cbp"], ["rtail", "cbn"], ["cmc"], ["outp"], ["outn"]]),
-        Row("res_tail", "passive", [], resistors_tail, [], [["rtail"], ["vss"]]),
-        Row("res_refp", "passive", [], resistors_refp, [], [["refp"], ["vdd"]]),
-        Row("res_refn", "passive", [], resistors_refn, [], [["refn"], ["vss"]]),
-        Row("cap", "passive", [], capacitors, [],
+        Row("res_tail", [], resistors_tail, [], [["rtail"], ["vss"]]),
+        Row("res_refp", [], resistors_refp, [], [["refp"], ["vdd"]]),
+        Row("res_refn", [], resistors_refn, [], [["refn"], ["vss"]]),
+        Row("cap", [], capacitors, [],
             [["ap"], ["cbp"], ["outp"], ["cmc"], ["vcmi"], ["vss"], ["outn"], ["an"], ["cbn"]]),
     ]
 
@@ -482,13 +479,13 @@ def build(arguments):
         listed = {net for nets in row.tracks for net in nets}
         assert needed <= listed, f"row {row.name} lacks tracks for {sorted(needed - listed)}"
 
-    wire(drawing, rows, arguments)
+    wire(drawing)
     return drawing
 
 
 # channel tracks and the two spines
 
-def wire(drawing, rows, arguments):
+def wire(drawing):
     channels_of = defaultdict(set)
     for (channel, net) in drawing.segments:
         channels_of[net].add(channel)
