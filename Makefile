@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 # the interpreter with the klayout module, which draws the kit's PCells
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -96,7 +96,7 @@ Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 with num
 gdstk (`make setup` installs the Python packages, and both targets call it), and `signoff`.
 
 `make layout` draws the OTA core into `build/layout/ota_core.gds` with the Python that has the
-klayout module (`PYTHON_EXE`, default `python3`) and prints the kit-rule report.
+klayout module (`PYTHON_EXE`, by default the EDA tools' own Python in `/opt/eda/bin`) and prints the kit-rule report.
 
 `signoff` is the project's sign-off tool, installed on the machine (`signoff help`). It runs the
 benches at the locked corners and holds each figure to the specification's limits from
