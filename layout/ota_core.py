@@ -259,7 +259,7 @@ class Drawing:
     def __init__(self, gap):
         self.boxes = []
         self.polygons = []
-        self.gap = gap             # half width of the centre column
+        self.gap = gap             # distance of the side runs from the axis
         self.segments = defaultdict(list)   # (channel, net) -> [x of stubs]
         self.track_y = {}          # (channel, net) -> y
         self.channels = []
@@ -536,7 +536,7 @@ def wire(drawing):
                 for offset in ((-220, 220) if net in POWER else (0,)):
                     drawing.boxes.append(square(VIA2, tx + offset, y, VIA))
 
-    # tracks that share a row must not touch
+    # nets that share a track must not touch
     by_track = defaultdict(list)
     for (channel, net), (x0, x1) in spans.items():
         by_track[(channel, drawing.track_y[(channel, net)])].append((x0, x1, net))
