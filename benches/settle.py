@@ -31,7 +31,6 @@ DECK = """\
 Second integrator step settling
 .include {header}
 .include {netlist}
-.include {root}/cells/ota_core.spice
 .include {root}/cells/integrator.spice
 
 .param tper=15.625n tedge=50p
