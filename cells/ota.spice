@@ -18,7 +18,8 @@ xbn1 bp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.6
 xbpd bp bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; PMOS unit diode
 
 * tail gate: one tail unit as a diode
-xtp tg bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xtp tm bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xtc tg bcp tm tm sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; cascode, so the feed sits near the unit diode's Vsd
 xtd tg tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a 24th of the tail, 240 uA
 
 * input common mode: replica input device over a resistor
