@@ -45,9 +45,11 @@ lsn snd sumn 1G
 * its Vdsat is the core device's without a probe inside the core, which an extracted netlist renumbers.
 * Their sizes must follow cells/ota.spice.
 etd ctd 0 xcore.tail 0 1
-ictg vdd ctg 10u
-xctd ctg ctg 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-xctail ctd ctg 0 0 sg13_lv_nmos w=240u l=0.5u ng=48 ad=45.6p as=47.1p pd=258.24u ps=268.84u
+* The tail's gate is inside the core, so the copy's gate is servoed until it carries what the two
+* load copies carry, which is the core's tail current.
+bctg ctg 0 v='max(0, min(0.8, 0.3 + 1e5*(i(vlc) - i(vtc))))'
+vtc ctd ctt 0
+xctail ctt ctg 0 0 sg13_lv_nmos w=240u l=0.5u ng=48 ad=45.6p as=47.1p pd=258.24u ps=268.84u
 eid1 cid1 0 xcore.xn1 0 1
 eig1 cig1 0 sump 0 1
 eid2 cid2 0 xcore.xn2 0 1
@@ -67,8 +69,9 @@ epg2 cpg2 0 xcore.gp2 0 1
 xccp1 cnd1 cpg1 cps1 cps1 sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xccp2 cnd2 cpg2 cps2 cps2 sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 elg clg 0 xcore.cmc 0 1
-xcld1 cps1 clg vdd vdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
-xcld2 cps2 clg vdd vdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+vlc vdd cvdd 0
+xcld1 cps1 clg cvdd cvdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+xcld2 cps2 clg cvdd cvdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 
 .control
 set num_threads=1
@@ -99,10 +102,10 @@ foreach point -0.2 0 0.2
   let mi = min(v(xcore.xn1) - v(xcore.tail) - @n.xcin1.nsg13_lv_nmos[vdss], v(xcore.xn2) - v(xcore.tail) - @n.xcin2.nsg13_lv_nmos[vdss])
   let mn = min(v(outn) - v(xcore.xn1) - @n.xccn1.nsg13_lv_nmos[vdss], v(outp) - v(xcore.xn2) - @n.xccn2.nsg13_lv_nmos[vdss])
   let mp = min(v(xcore.xp1) - v(outn) - abs(@n.xccp1.nsg13_lv_pmos[vdss]), v(xcore.xp2) - v(outp) - abs(@n.xccp2.nsg13_lv_pmos[vdss]))
-  let ml = min(v(vdd) - v(xcore.xp1) - abs(@n.xcld1.nsg13_lv_pmos[vdss]), v(vdd) - v(xcore.xp2) - abs(@n.xcld2.nsg13_lv_pmos[vdss]))
+  let ml = min(v(cvdd) - v(xcore.xp1) - abs(@n.xcld1.nsg13_lv_pmos[vdss]), v(cvdd) - v(xcore.xp2) - abs(@n.xcld2.nsg13_lv_pmos[vdss]))
   let dbg_ = 0
   print v(xcore.tail) v(xcore.xn1) v(xcore.xn2) v(outn) v(outp) v(xcore.xp1) v(xcore.xp2) v(vcmi) v(xcore.gn1) v(xcore.gp1) v(xcore.cmc) v(xcore.refn) v(xcore.refp) v(xcore.vbref)
-  print @n.xctail.nsg13_lv_nmos[vdss] @n.xcin1.nsg13_lv_nmos[vdss] @n.xccn1.nsg13_lv_nmos[vdss] @n.xccp2.nsg13_lv_pmos[vdss] @n.xcld2.nsg13_lv_pmos[vdss] @n.xctail.nsg13_lv_nmos[ids] @n.xcin1.nsg13_lv_nmos[gm] @n.xcin1.nsg13_lv_nmos[ids]
+  print @n.xctail.nsg13_lv_nmos[vdss] @n.xcin1.nsg13_lv_nmos[vdss] @n.xccn1.nsg13_lv_nmos[vdss] @n.xccp2.nsg13_lv_pmos[vdss] @n.xcld2.nsg13_lv_pmos[vdss] @n.xctail.nsg13_lv_nmos[ids] i(vlc) @n.xcin1.nsg13_lv_nmos[gm] @n.xcin1.nsg13_lv_nmos[ids]
   echo "point $point: Vds - Vdsat tail $&mt, pair $&mi, NMOS cascode $&mn, PMOS cascode $&mp, load $&ml V"
   let const.worst[0] = min(const.worst[0], mt)
   let const.worst[1] = min(const.worst[1], mi)
