@@ -103,9 +103,6 @@ foreach point -0.2 0 0.2
   let mn = min(v(outn) - v(xcore.xn1) - @n.xccn1.nsg13_lv_nmos[vdss], v(outp) - v(xcore.xn2) - @n.xccn2.nsg13_lv_nmos[vdss])
   let mp = min(v(xcore.xp1) - v(outn) - abs(@n.xccp1.nsg13_lv_pmos[vdss]), v(xcore.xp2) - v(outp) - abs(@n.xccp2.nsg13_lv_pmos[vdss]))
   let ml = min(v(cvdd) - v(xcore.xp1) - abs(@n.xcld1.nsg13_lv_pmos[vdss]), v(cvdd) - v(xcore.xp2) - abs(@n.xcld2.nsg13_lv_pmos[vdss]))
-  let dbg_ = 0
-  print v(xcore.tail) v(xcore.xn1) v(xcore.xn2) v(outn) v(outp) v(xcore.xp1) v(xcore.xp2) v(vcmi) v(xcore.gn1) v(xcore.gp1) v(xcore.cmc) v(xcore.refn) v(xcore.refp) v(xcore.vbref)
-  print @n.xctail.nsg13_lv_nmos[vdss] @n.xcin1.nsg13_lv_nmos[vdss] @n.xccn1.nsg13_lv_nmos[vdss] @n.xccp2.nsg13_lv_pmos[vdss] @n.xcld2.nsg13_lv_pmos[vdss] @n.xctail.nsg13_lv_nmos[ids] i(vlc) @n.xcin1.nsg13_lv_nmos[gm] @n.xcin1.nsg13_lv_nmos[ids]
   echo "point $point: Vds - Vdsat tail $&mt, pair $&mi, NMOS cascode $&mn, PMOS cascode $&mp, load $&ml V"
   let const.worst[0] = min(const.worst[0], mt)
   let const.worst[1] = min(const.worst[1], mi)
