@@ -56,3 +56,60 @@ Why it was not taken into the design:
 The next attempt should keep the first build's small cascodes, which let the boosters stay small,
 and take the headroom from the references alone: a reference with a constant part plus a part
 proportional to temperature would follow Vdsat at all five corners.
+
+## Attempt 2: lower density in the stack, references tuned at the hot corners
+
+Built on a branch of the same version and measured with `signoff sim signoff/kinota.toml BENCH
+--corner CORNER` (schematic).
+
+What was changed:
+
+- The tail gets a diode of its own (10/0.5 um in the tail's 5 um fingers, fed from bp through a
+  PMOS cascode on bcp) and is 240/0.5 um, about 1 uA/um. The kit's current per finger depends on
+  finger width (a 10 um finger gives about 40 % more than two 5 um ones), so every reference device
+  now uses its stack device's finger width.
+- NMOS cascodes 40/0.13 um (twice the first build), PMOS cascodes 80/0.13 um, loads 120/0.3 um.
+  The input pair is unchanged.
+- vbref's sink is a tail unit whose drain sits at vbref, so it carries more at high vdd. The output
+  common mode then rises from 0.606 V at ss_hot to 0.617 V at ff_hot, which is where the NMOS half
+  needs it.
+- refn, refp and the replica's rppd were retuned for ss_hot and ff_hot.
+- The tail node is an ota_core net (`tail`), and `ota_dc` servoes its tail copy's gate until the copy
+  carries what the two load copies carry, so no probe enters the core.
+
+| corner | gain_db | tail | pair | NMOS cascode | PMOS cascode | load | stack_margin_v |
+|---|---|---|---|---|---|---|---|
+| tt | 73.4 | 48.2 | 36.2 | 33.3 | 153.3 | 56.6 | 0.021 |
+| ss_cold | 72.9 | 57.4 | 52.3 | 71.0 | 73.6 | 69.9 | 0.037 |
+| ss_hot | 66.2 | 24.0 | 19.7 | 14.6 | 19.0 | 33.0 | 0.003 |
+| ff_cold | 77.7 | 65.4 | 46.5 | 46.3 | 281.1 | 69.0 | 0.032 |
+| ff_hot | 69.2 | 25.3 | 10.7 | 1.8 | 207.0 | 52.1 | -0.008 |
+
+Margins are in mV, against the same shares as attempt 1. The other figures of this version:
+
+| bench | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ota_ac | pm_deg | 82.8 | 81.4 | 83.2 | 78.0 | 83.9 |
+| loops | boost_n_pm_deg | 56.6 | 57.4 | 61.5 | 53.0 | 58.0 |
+| loops | boost_p_pm_deg | 74.4 | 76.0 | 77.1 | 72.4 | 80.3 |
+| loops | cmfb_lf_gain_db_phase2 | 5.7 | 12.3 | 9.2 | 0.0 | -1.3 |
+| loops | cmfb_lf_gain_db_phase1 | 2.4 | 9.3 | 6.5 | -4.2 | -9.5 |
+
+ota_ac and loops were run before the cascode on the tail diode's feed went in. settle gave 3.95 ns
+at ss_hot with a 0.31 % step error, on that same version.
+
+Why it does not reach the design yet:
+
+- The gain at ss_hot is 66.2 dB, only just over the specification's 66 dB, and it is no better at
+  zero output (66.8 dB). The boost loops, not the margins, set it there.
+- The NMOS half at ff_hot misses its shares by 8 mV. Its three Vdsat add up to 0.48 V there against
+  an output low of 0.517 V.
+- The tail current follows bp, which xbn1 sets at a drain voltage of vdd - 0.45 V against the
+  ibias diode's 0.37 V. The core's tail therefore carries 180 uA at ss_cold and 295 uA at ff_hot
+  (233 uA at tt), and the Vdsat of the whole NMOS half rises with it at ff_hot.
+- The common-mode loop gain is lower than the first build's (4.5 and -2.1 dB at ff_hot). A tail in
+  weak inversion has a high output conductance for its current, and the wider loads add gate
+  capacitance at cmc, which divides the CMFB capacitors' signal.
+
+The next step is to set bp at a matched drain voltage, so that the tail current holds at every
+corner, and then to take the CM loop gain up with a longer tail or a larger CMFB capacitor.
