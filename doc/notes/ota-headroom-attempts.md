@@ -96,7 +96,8 @@ Margins are in mV, against the same shares as attempt 1. The other figures of th
 | loops | cmfb_lf_gain_db_phase1 | 2.4 | 9.3 | 6.5 | -4.2 | -9.5 |
 
 ota_ac and loops were run before the cascode on the tail diode's feed went in. settle gave 3.95 ns
-at ss_hot with a 0.31 % step error, on that same version.
+at ss_hot with a 0.31 % step error on that same version, and 4.09 ns at tt with 0.25 % on the final one.
+mod_dc, ota_offset and settle at ss_cold have not been run on this version.
 
 Why it does not reach the design yet:
 
