@@ -29,7 +29,9 @@ TRACK = 300
 POWER_TRACK = 600
 POWER_TRUNK = 1000
 SPACE = 300
+METAL3_SPACE = 210
 PIECE_GAP = 500
+SIDE_GAP = 2500
 POWER = {"vdd", "vss"}
 
 # stub positions below a piece's active: source comb and its via stack
@@ -227,15 +229,25 @@ def capacitor(kit, name, side, top, bottom):
     return piece
 
 
-# rows and channels
+# rows, bands and channels
 
 @dataclass
 class Row:
+    left: list = field(default_factory=list)
+    center: list = field(default_factory=list)
+    right: list = field(default_factory=list)
+
+    def pieces(self):
+        return self.left + self.center + self.right
+
+
+@dataclass
+class Band:
+    """An upper row with its channel below it, and a lower row drawn upside down that shares the channel."""
     name: str
-    left: list
-    center: list
-    right: list
-    tracks: list                   # lists of nets that share one track, top first
+    upper: Row
+    lower: Row | None
+    tracks: list                   # lists of nets that share one track, in the preferred order from the top
 
 
 def place_run(pieces, start):
@@ -255,40 +267,60 @@ def place_run(pieces, start):
     return positions, x - PIECE_GAP
 
 
+def run_width(pieces):
+    return place_run(pieces, 0)[1]
+
+
 class Drawing:
-    def __init__(self, gap):
+    def __init__(self, stack):
         self.boxes = []
         self.polygons = []
-        self.gap = gap             # distance of the side runs from the axis
-        self.segments = defaultdict(list)   # (channel, net) -> [x of stubs]
+        self.stack = stack         # width of the widest stack run
+        self.gap = stack // 2 + SIDE_GAP
+        self.stubs = defaultdict(list)      # (channel, net) -> [(x, y, from the row above)]
         self.track_y = {}          # (channel, net) -> y
         self.channels = []
         self.labels = []
 
-    def add_piece(self, piece, x, y, channel):
+    def add_piece(self, piece, x, y, channel, flip):
+        sign = -1 if flip else 1
         for layer, points in piece.polygons:
-            self.polygons.append((layer, [(px + x, py + y) for px, py in points]))
+            self.polygons.append((layer, [(px + x, y + sign * py) for px, py in points]))
         for layer, x0, y0, x1, y1 in piece.boxes:
-            self.boxes.append((layer, x0 + x, y0 + y, x1 + x, y1 + y))
+            self.boxes.append(box(layer, x0 + x, y + sign * y0, x1 + x, y + sign * y1))
         for net, sx, sy in piece.stubs:
-            self.segments[(channel, net)].append((sx + x, sy + y))
+            self.stubs[(channel, net)].append((sx + x, y + sign * sy, not flip))
 
-    def row(self, row, y):
-        """Places a row with its active bottom at y: the stack column centred, the sides against it."""
+    def split_lower(self, band):
+        """Stubs from the lower row go to a track of their own where the band lists NET:lower."""
+        for nets in band.tracks:
+            for name in nets:
+                if name.endswith(":lower"):
+                    net = name.split(":")[0]
+                    stubs = self.stubs[(band.name, net)]
+                    self.stubs[(band.name, name)] = [stub for stub in stubs if not stub[2]]
+                    self.stubs[(band.name, net)] = [stub for stub in stubs if stub[2]]
+
+    def row(self, row, y, channel, flip=False):
+        """Places a row with its active edge at y: the stack run centred, the side runs beside it.
+
+        A flipped row is drawn upside down, its actives below y, so that its stubs rise to the
+        channel above it.
+        """
         placed = []
         if row.center:
-            _, width = place_run(row.center, 0)
+            width = run_width(row.center)
             placed += list(zip(row.center, place_run(row.center, -width // 2)[0]))
         if row.left:
-            _, width = place_run(row.left, 0)
+            width = run_width(row.left)
             placed += list(zip(row.left, place_run(row.left, -self.gap - width)[0]))
         if row.right:
             placed += list(zip(row.right, place_run(row.right, self.gap)[0]))
         for piece, x in placed:
-            self.add_piece(piece, x, y, row.name)
-        self.wells(placed, y)
+            self.add_piece(piece, x, y, channel, flip)
+        self.wells(placed, y, flip)
 
-    def wells(self, placed, y):
+    def wells(self, placed, y, flip):
         groups = []
         for piece, x in sorted(placed, key=lambda item: item[1]):
             if piece.kind != "p":
@@ -301,10 +333,47 @@ class Drawing:
                 groups.append([piece.well, x + piece.active[0], x + piece.active[1], piece.height - 730, [piece]])
         for net, x0, x1, top, members in groups:
             assert any(member.name.startswith("tap") for member in members), f"well {net} has no tie"
-            self.boxes.append(box(NWELL, x0 - 310, y - 310, x1 + 310, y + max(top, 1000) + 310))
+            reach = max(top, 1000) + 310
+            y0, y1 = (y - reach, y + 310) if flip else (y - 310, y + reach)
+            self.boxes.append(box(NWELL, x0 - 310, y0, x1 + 310, y1))
 
 
-def build(arguments):
+def net_of(name):
+    return name.split(":")[0]
+
+
+def track_width(nets):
+    return POWER_TRACK if any(net_of(name) in POWER for name in nets) else TRACK
+
+
+def track_order(drawing, band):
+    """The band's tracks from the top, in the listed order as far as the stubs allow.
+
+    A stub that comes down from the upper row and one that rises from the lower row at nearly the
+    same x would meet on Metal3, unless the one from above lands on the higher track.
+    """
+    tracks = [tuple(nets) for nets in band.tracks]
+    index = {net: number for number, nets in enumerate(tracks) for net in nets}
+    above, below = [], []
+    for (channel, net), stubs in drawing.stubs.items():
+        if channel == band.name:
+            for x, _, from_above in stubs:
+                (above if from_above else below).append((x, net))
+    earlier = defaultdict(set)     # track -> tracks that must lie above it
+    for xa, a in above:
+        for xb, b in below:
+            if a != b and abs(xa - xb) < STUB + METAL3_SPACE:
+                earlier[index[b]].add(index[a])
+    order, remaining = [], set(range(len(tracks)))
+    while remaining:
+        ready = [number for number in remaining if not earlier[number] & remaining]
+        assert ready, f"channel {band.name}: crossing stubs whatever the track order"
+        order.append(min(ready))
+        remaining.remove(min(ready))
+    return [tracks[number] for number in order]
+
+
+def build():
     kit = Kit()
     n = lambda *a: mos(kit, *a[:1], "n", *a[1:])
     p = lambda *a: mos(kit, *a[:1], "p", *a[1:])
@@ -324,24 +393,11 @@ def build(arguments):
         piece.well = net
         return piece
 
-    # finger width, length and count, drain, gate, source (all in nm)
-    def boost_n_pmos(i):
-        return [ntap("vdd"),
-                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
-                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
-                ntap(f"cs{i}n"),
-                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n")]
+    mirror = lambda pieces: list(reversed(pieces))
 
-    def boost_n_nmos(i):
-        return [ptap(),
-                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
-                n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
-                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
-                n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
-                ptap()]
+    # devices: name, finger width, length and count, drain, gate, source (lengths in nm)
 
+    # boost_p, next to the load and PMOS cascode rows; booster 2 is booster 1 in mirrored order
     def boost_p_pmos(i):
         return [ntap("vdd"),
                 well(p(f"bp{i}_sa", 4500, 500, 1, f"fa{i}p", "bp", "vdd"), "vdd"),
@@ -360,25 +416,43 @@ def build(arguments):
                 n(f"bp{i}_mb", 1000, 500, 1, f"gp{i}", f"nc{i}p", "vss"),
                 ptap()]
 
+    # boost_n, next to the NMOS cascode and input pair rows
+    def boost_n_pmos(i):
+        return [ntap("vdd"),
+                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
+                ntap(f"cs{i}n"),
+                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n")]
+
+    def boost_n_nmos(i):
+        return [ptap(),
+                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
+                n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
+                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
+                n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
+                ptap()]
+
     # stack: loads and cascodes interdigitated, input pair ABBA with dummies
     def load(side):
-        return well(p(f"ld{side}", 5000, 300, 2, f"xp{side}", "cmc", "vdd"), "vdd")
+        return well(p(f"ld{side}", 5000, 300, 6, f"xp{side}", "cmc", "vdd"), "vdd")
 
     loads = [ntap("vdd")]
-    for index, side in enumerate("122112211221"):
+    for index, side in enumerate("12211221"):
         loads.append(load(side))
-        if index == 5:
+        if index == 3:
             loads.append(ntap("vdd"))
     loads.append(ntap("vdd"))
 
     def pcas(side):
-        return well(p(f"cp{side}", 5000, 130, 4, "outn" if side == "1" else "outp", f"gp{side}", f"xp{side}"),
+        return well(p(f"cp{side}", 5000, 130, 8, "outn" if side == "1" else "outp", f"gp{side}", f"xp{side}"),
                     f"xp{side}")
 
     cascodes_p = [ntap("xp1"), pcas("1"), pcas("2"), ntap("xp2"), pcas("2"), pcas("1"), ntap("xp1")]
 
     def ncas(side):
-        return n(f"cn{side}", 5000, 130, 2, "outn" if side == "1" else "outp", f"gn{side}", f"xn{side}")
+        return n(f"cn{side}", 5000, 130, 4, "outn" if side == "1" else "outp", f"gn{side}", f"xn{side}")
 
     cascodes_n = [ptap(), ncas("1"), ncas("2"), ncas("2"), ncas("1"), ptap()]
 
@@ -387,118 +461,125 @@ def build(arguments):
 
     dummy = lambda: n("dummy", 4000, 200, 2, "vss", "vss", "vss")
     inputs = [ptap(), dummy()] + [pair(side) for side in "12211221"] + [dummy(), ptap()]
-    tails = [ptap(), n("tail", 2000, 500, 13, "tail", "ibias", "vss"), ptap(),
-             n("tail", 2000, 500, 13, "tail", "ibias", "vss"), ptap()]
 
-    # local references: one group, redrawn from this list when the references change
+    # tail halves with the tail diode and the vbref sink, both in the tail's 5 um fingers, between them
+    tail_half = lambda: n("tail", 5000, 500, 24, "tail", "tg", "vss")
+    tails = [ptap(), tail_half(), ptap(), n("vn", 5000, 500, 2, "vbref", "tg", "vss"),
+             n("td", 5000, 500, 2, "tg", "tg", "vss"), ptap(), tail_half(), ptap()]
+
+    # local references
     references_p = [ntap("vdd"),
                     well(p("bpd", 6000, 500, 1, "bp", "bp", "vdd"), "vdd"),
                     well(p("rp", 6000, 500, 1, "vcmi", "bp", "vdd"), "vdd"),
                     well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
-                    well(p("vr", 5000, 300, 1, "vbref", "vbref", "vdd"), "vdd"),
+                    well(p("vr", 6500, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
                     well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
-                    ntap("vdd")]
-    references_n = [ptap(),
-                    n("bd", 2000, 500, 1, "ibias", "ibias", "vss"),
-                    n("bn1", 2000, 500, 1, "bp", "ibias", "vss"),
-                    n("pn", 2000, 500, 1, "refp", "ibias", "vss"),
-                    n("vn", 2000, 500, 1, "vbref", "ibias", "vss"),
-                    n("cpn", 2000, 500, 1, "bcp", "ibias", "vss"),
-                    n("cnd", 500, 1000, 1, "bcn", "bcn", "vss"),
-                    ptap(),
-                    n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail")]
-    resistors_tail = [resistor(kit, "rt", 38000, "rtail", "vss")]
-    resistors_refp = [resistor(kit, "pr", 42000, "vdd", "refp")]
-    resistors_refn = [resistor(kit, "nr", 54000, "refn", "vss")]
+                    well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
+                    ntap("vdd"),
+                    well(p("tc", 6000, 500, 1, "tg", "bcp", "tm"), "tm"),
+                    ntap("tm")]
+    references_n_left = [ptap(),
+                         n("bd", 2000, 500, 1, "ibias", "ibias", "vss"),
+                         n("bn1", 2000, 500, 1, "bp", "ibias", "vss"),
+                         n("pn", 2000, 500, 1, "refp", "ibias", "vss"),
+                         ptap()]
+    references_n_right = [ptap(),
+                          n("cpn", 2000, 500, 1, "bcp", "ibias", "vss"),
+                          n("cnd", 500, 1000, 1, "bcn", "bcn", "vss"),
+                          n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
+                          ptap()]
+    resistors_refn = [resistor(kit, "nr", 54800, "refn", "vss")]
+    resistors_tail = [resistor(kit, "rt", 30000, "rtail", "vss"), resistor(kit, "pr", 28100, "vdd", "refp")]
 
-    # CMFB switches (a, b, enable) and capacitors
-    switches = [("ap", "vcmo", "p1"), ("cbp", "vbref", "p1"), ("an", "vcmo", "p1"), ("cbn", "vbref", "p1"),
-                ("ap", "outp", "p2"), ("cbp", "cmc", "p2"), ("an", "outn", "p2"), ("cbn", "cmc", "p2")]
+    # CMFB: each transmission gate's NMOS sits under its PMOS, and the plate switches beside their capacitors
+    switches = [("an", "vcmo", "p1"), ("an", "outn", "p2"), ("cbn", "vbref", "p1"), ("cbn", "cmc", "p2"),
+                ("cmc", "vbref", "rs"),
+                ("cbp", "cmc", "p2"), ("cbp", "vbref", "p1"), ("ap", "outp", "p2"), ("ap", "vcmo", "p1")]
     switches_n = [ptap()]
     switches_p = [ntap("vdd")]
     for index, (a, b, enable) in enumerate(switches, 1):
-        switches_n.append(n(f"s{index}n", 300, 130, 1, a, enable, b))
-        switches_p.append(well(p(f"s{index}p", 600, 130, 1, a, enable + "b", b), "vdd"))
-        if index == 4:
-            switches_n.append(ptap())
-    switches_n += [n("s9n", 1400, 130, 1, "cmc", "rs", "vbref"), ptap()]
-    switches_p += [well(p("s9p", 2800, 130, 1, "cmc", "rsb", "vbref"), "vdd"), ntap("vdd")]
-    capacitors = [capacitor(kit, "csp", 3650, "ap", "cbp"), capacitor(kit, "ccp", 6300, "outp", "cmc"),
-                  capacitor(kit, "cv", 18000, "vcmi", "vss"),
-                  capacitor(kit, "ccn", 6300, "outn", "cmc"), capacitor(kit, "csn", 3650, "an", "cbn")]
+        wide = enable == "rs"
+        switches_n.append(n(f"s{index}n", 1400 if wide else 300, 130, 1, a, enable, b))
+        switches_p.append(well(p(f"s{index}p", 2800 if wide else 600, 130, 1, a, enable + "b", b), "vdd"))
+    switches_n.append(ptap())
+    switches_p.append(ntap("vdd"))
+    capacitors_n = [capacitor(kit, "csn", 3650, "an", "cbn"), capacitor(kit, "ccn", 6300, "outn", "cmc")]
+    capacitors_p = [capacitor(kit, "ccp", 6300, "outp", "cmc"), capacitor(kit, "csp", 3650, "ap", "cbp")]
+    capacitor_vcmi = [capacitor(kit, "cv", 18000, "vcmi", "vss")]
 
-    mirror = lambda pieces: list(reversed(pieces))
-    rows = [
-        Row("top", references_p, [], switches_p,
-            [["vdd"], ["bp", "p1b"], ["vcmi", "p2b"], ["refn", "rsb"], ["vbref"], ["bcn", "ap"], ["bcp", "an"],
-             ["cbp"], ["cbn"], ["vcmo"], ["outp"], ["outn"], ["cmc"]]),
-        Row("load", boost_p_pmos(1), loads, mirror(boost_p_pmos(2)),
-            [["vdd"], ["bp"], ["bcp"], ["cmc"], ["xp1"], ["xp2"], ["fa1p", "fa2p"], ["fb1p", "fb2p"],
-             ["nc1p", "nc2p"], ["gp1"], ["gp2"]]),
-        Row("pcas", boost_n_pmos(1), cascodes_p, mirror(boost_n_pmos(2)),
-            [["vdd"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"], ["fa1n", "fa2n"],
-             ["fb1n", "fb2n"], ["xn1"], ["xn2"], ["gp1"], ["gp2"], ["xp1"], ["xp2"], ["outn"], ["outp"]]),
-        Row("ncas", boost_p_nmos(1), cascodes_n, mirror(boost_p_nmos(2)),
-            [["vss"], ["ibias"], ["refp"], ["cs1p", "cs2p"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"],
-             ["xp1"], ["xp2"], ["gp1"], ["gp2"], ["gn1"], ["gn2"], ["xn1"], ["xn2"], ["outn"], ["outp"]]),
-        Row("pair", boost_n_nmos(1), inputs, mirror(boost_n_nmos(2)),
-            [["vss"], ["ibias"], ["bcn"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["nc1n", "nc2n"], ["gn1"], ["gn2"],
-             ["xn1"], ["xn2"], ["inp"], ["inn"], ["tail"]]),
-        Row("tail", references_n, tails, switches_n,
-            [["vss"], ["ibias", "p1"], ["tail", "p2"], ["bp", "rs"], ["refp", "vcmo"], ["vbref"], ["bcp", "ap"],
-             ["bcn", "an"], ["vcmi", "cbp"], ["rtail", "cbn"], ["cmc"], ["outp"], ["outn"]]),
-        Row("res_tail", [], resistors_tail, [], [["rtail"], ["vss"]]),
-        Row("res_refp", [], resistors_refp, [], [["refp"], ["vdd"]]),
-        Row("res_refn", [], resistors_refn, [], [["refn"], ["vss"]]),
-        Row("cap", [], capacitors, [],
-            [["ap"], ["cbp"], ["outp"], ["cmc"], ["vcmi"], ["vss"], ["outn"], ["an"], ["cbn"]]),
+    bands = [
+        Band("cmfb", Row(capacitors_n, switches_p, capacitors_p), Row([], switches_n, []),
+             [["vdd"], ["p1b"], ["p2b"], ["rsb"], ["cbn", "cbp"], ["an", "ap"], ["vcmo"], ["vbref"], ["cmc"],
+              ["outn", "outp"], ["p1"], ["p2"], ["rs"], ["vss"]]),
+        Band("load", Row(boost_p_pmos(1), loads, mirror(boost_p_pmos(2))),
+             Row(boost_p_nmos(1), cascodes_p, mirror(boost_p_nmos(2))),
+             [["vdd"], ["bp"], ["bcp"], ["cmc"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"], ["xp1"],
+              ["xp2"], ["gp1"], ["gp2"], ["cs1p", "cs2p"], ["outn"], ["outp"], ["refp"], ["ibias"], ["vss"]]),
+        Band("pair", Row(boost_n_pmos(1), cascodes_n, mirror(boost_n_pmos(2))),
+             Row(boost_n_nmos(1), inputs, mirror(boost_n_nmos(2))),
+             [["vdd"], ["vss"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["outn"], ["outp"], ["gn1"],
+              ["gn2"], ["xn1"], ["xn2"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["bcn"], ["ibias"], ["inp"], ["inn"],
+              ["tail"], ["vss:lower"]]),
+        Band("tail", Row([], references_p, []), Row(references_n_left, tails, references_n_right),
+             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["tail"],
+              ["ibias"], ["refp"], ["rtail"], ["vss"]]),
+        Band("res_refn", Row([], resistors_refn, []), None, [["refn"], ["vss"]]),
+        Band("res_tail", Row([], resistors_tail, []), None, [["rtail"], ["refp"], ["vdd"], ["vss"]]),
+        Band("cap", Row([], capacitor_vcmi, []), None, [["vcmi"], ["vss"]]),
     ]
 
-    stack = max(place_run(row.center, 0)[1] for row in rows if row.center)
-    drawing = Drawing(gap=stack // 2 + arguments.gap)
+    stack = max(run_width(row.center) for band in bands for row in (band.upper, band.lower) if row and row.center)
+    drawing = Drawing(stack)
     y = 0
-    channel_bottoms = {}
-    for row in rows:
-        pieces = row.left + row.center + row.right
-        top = max(piece.height for piece in pieces)
-        y -= top + 600
-        drawing.row(row, y)
-        track_y = y + PIECE_BOTTOM - 400
-        if row.name == "cap":
-            track_y = y - 4200
-        for nets in row.tracks:
-            width = POWER_TRACK if any(net in POWER for net in nets) else TRACK
+    for band in bands:
+        y -= max(piece.height for piece in band.upper.pieces()) + 600
+        drawing.row(band.upper, y, band.name)
+        top = y + PIECE_BOTTOM - 400
+        bottom = top - sum(track_width(nets) + SPACE for nets in band.tracks)
+        y = bottom
+        if band.lower:
+            y = bottom - 100 + PIECE_BOTTOM
+            drawing.row(band.lower, y, band.name, flip=True)
+            y -= max(piece.height for piece in band.lower.pieces())
+            drawing.split_lower(band)
+
+        track_y = top
+        for nets in track_order(drawing, band):
+            width = track_width(nets)
             track_y -= width // 2
             for net in nets:
-                drawing.track_y[(row.name, net)] = track_y
+                drawing.track_y[(band.name, net)] = track_y
             track_y -= width // 2 + SPACE
-        y = track_y
-        drawing.channels.append(row.name)
-        needed = {net for piece in pieces for net, _, _ in piece.stubs}
-        listed = {net for nets in row.tracks for net in nets}
-        assert needed <= listed, f"row {row.name} lacks tracks for {sorted(needed - listed)}"
+        drawing.channels.append(band.name)
+        needed = {name for (channel, name), stubs in drawing.stubs.items() if channel == band.name and stubs}
+        listed = {net for nets in band.tracks for net in nets}
+        assert needed <= listed, f"band {band.name} lacks tracks for {sorted(needed - listed)}"
 
     wire(drawing)
     return drawing
 
 
-# channel tracks and the two spines
+# channel tracks, the risers beside the stack and the two edge spines
 
 def wire(drawing):
     channels_of = defaultdict(set)
-    for (channel, net) in drawing.segments:
-        channels_of[net].add(channel)
+    for (channel, name), stubs in drawing.stubs.items():
+        if stubs:
+            channels_of[net_of(name)].add(channel)
 
     xs = [b[1] for b in drawing.boxes] + [b[3] for b in drawing.boxes]
     device_left, device_right = min(xs), max(xs)
 
-    # trunks, the innermost first
-    left = ["vss", "vdd", "ibias", "bp", "bcp", "bcn", "refn", "refp", "vcmi", "rtail", "tail", "inp",
-            "xp1", "xn1", "gp1", "gn1", "fa1p", "fb1p", "nc1p", "fa1n", "fb1n", "nc1n", "outn"]
-    right = ["vss", "vdd", "cmc", "vbref", "xp2", "xn2", "gp2", "gn2", "fa2p", "fb2p", "nc2p", "fa2n", "fb2n",
-             "nc2n", "outp", "ap", "an", "cbp", "cbn", "vcmo", "inn"]
+    # signal nets between bands rise beside the stack, half circuit 1 on the left
     trunk_x = defaultdict(list)
+    for sign, nets in ((-1, ["outn", "tail"]), (1, ["outp", "cmc"])):
+        for number, net in enumerate(nets):
+            trunk_x[net].append((sign * (drawing.stack // 2 + 800 + number * (TRACK + SPACE)), TRACK))
+
+    # supplies and bias lines on the edge spines, the innermost first
+    left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi", "rtail"]
+    right = ["vss", "vdd", "bcp", "refp", "vbref"]
     x = device_left - 1500
     for net in left:
         width = POWER_TRUNK if net in POWER else TRACK
@@ -514,22 +595,26 @@ def wire(drawing):
         return net in trunk_x and (len(channels_of[net]) > 1 or net in POWER)
 
     unserved = [net for net, channels in channels_of.items() if len(channels) > 1 and net not in trunk_x]
-    assert not unserved, f"nets in several channels without a trunk: {unserved}"
+    assert not unserved, f"nets in several bands without a trunk: {unserved}"
 
     # tracks: from the stubs to the trunks
     spans = {}
-    for (channel, net), stubs in drawing.segments.items():
-        y = drawing.track_y[(channel, net)]
-        width = POWER_TRACK if net in POWER else TRACK
-        points = [sx for sx, _ in stubs]
+    metal3 = []                    # (net, x0, y0, x1, y1)
+    for (channel, name), stubs in drawing.stubs.items():
+        if not stubs:
+            continue
+        net = net_of(name)
+        y = drawing.track_y[(channel, name)]
+        width = track_width([net])
+        points = [sx for sx, _, _ in stubs]
         if joined(net):
             points += [tx for tx, _ in trunk_x[net]]
         margin = 600 if joined(net) and net in POWER else 250
         x0, x1 = min(points) - margin, max(points) + margin
-        spans[(channel, net)] = (x0, x1)
+        spans[(channel, name)] = (x0, x1)
         drawing.boxes.append(box(METAL2, x0, y - width // 2, x1, y + width // 2))
-        for sx, sy in stubs:
-            drawing.boxes.append(box(METAL3, sx - STUB // 2, y - 150, sx + STUB // 2, sy + 145))
+        for sx, sy, _ in stubs:
+            metal3.append((net, sx - STUB // 2, min(sy - 145, y - 150), sx + STUB // 2, max(sy + 145, y + 150)))
             drawing.boxes.append(square(VIA2, sx, y, VIA))
         if joined(net):
             for tx, _ in trunk_x[net]:
@@ -548,9 +633,19 @@ def wire(drawing):
     for net, trunks in trunk_x.items():
         if not joined(net):
             continue
-        ys = [drawing.track_y[(channel, net)] for channel in channels_of[net]]
+        ys = [y for (channel, name), y in drawing.track_y.items() if net_of(name) == net and spans.get((channel, name))]
         for tx, width in trunks:
-            drawing.boxes.append(box(METAL3, tx - width // 2, min(ys) - 400, tx + width // 2, max(ys) + 400))
+            metal3.append((net, tx - width // 2, min(ys) - 400, tx + width // 2, max(ys) + 400))
+
+    # stubs and trunks of different nets keep the Metal3 space
+    metal3.sort(key=lambda item: item[1])
+    for index, (net, x0, y0, x1, y1) in enumerate(metal3):
+        for other, u0, v0, u1, v1 in metal3[index + 1:]:
+            if u0 - x1 >= METAL3_SPACE:
+                break
+            if other != net and v0 - y1 < METAL3_SPACE and y0 - v1 < METAL3_SPACE:
+                raise AssertionError(f"Metal3 of {net} and {other} meet at x = {x0 / 1000:.2f} um")
+    drawing.boxes += [(METAL3, x0, y0, x1, y1) for _, x0, y0, x1, y1 in metal3]
 
     # port labels on the Metal2 tracks
     ports = "inp inn outp outn vcmi ibias p1 p1b p2 p2b rs rsb vcmo vdd vss".split()
@@ -578,9 +673,8 @@ def write(drawing, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build/layout/ota_core.gds")
-    parser.add_argument("--gap", type=int, default=2500, help="space each side of the stack column (nm)")
     arguments = parser.parse_args()
-    drawing = build(arguments)
+    drawing = build()
     write(drawing, arguments.out)
     print(f"wrote {arguments.out}")
     return 0
