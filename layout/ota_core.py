@@ -30,6 +30,7 @@ POWER_TRACK = 600
 POWER_TRUNK = 1000
 SPACE = 300
 METAL3_SPACE = 210
+VIA2_SPACE = 220
 PIECE_GAP = 500
 SIDE_GAP = 2500
 POWER = {"vdd", "vss"}
@@ -615,7 +616,18 @@ def wire(drawing):
         drawing.boxes.append(box(METAL2, x0, y - width // 2, x1, y + width // 2))
         for sx, sy, _ in stubs:
             metal3.append((net, sx - STUB // 2, min(sy - 145, y - 150), sx + STUB // 2, max(sy + 145, y + 150)))
-            drawing.boxes.append(square(VIA2, sx, y, VIA))
+
+        # a stub from above and one from below that land side by side share one bridge and one via
+        groups = []
+        for sx in sorted(sx for sx, _, _ in stubs):
+            if groups and sx - groups[-1][-1] < VIA + VIA2_SPACE:
+                groups[-1].append(sx)
+            else:
+                groups.append([sx])
+        for group in groups:
+            if len(group) > 1:
+                metal3.append((net, group[0] - STUB // 2, y - 150, group[-1] + STUB // 2, y + 150))
+            drawing.boxes.append(square(VIA2, snap((group[0] + group[-1]) / 2), y, VIA))
         if joined(net):
             for tx, _ in trunk_x[net]:
                 for offset in ((-220, 220) if net in POWER else (0,)):
