@@ -522,12 +522,11 @@ def build():
              [["vdd"], ["vss"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["outn"], ["outp"], ["gn1"],
               ["gn2"], ["xn1"], ["xn2"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["bcn"], ["ibias"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
-        Band("tail", Row([], references_p, []), Row(references_n_left, tails, references_n_right),
+        Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
              [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["tail"],
               ["ibias"], ["refp"], ["rtail"], ["vss"]]),
-        Band("res_refn", Row([], resistors_refn, []), None, [["refn"], ["vss"]]),
-        Band("res_tail", Row([], resistors_tail, []), None, [["rtail"], ["refp"], ["vdd"], ["vss"]]),
-        Band("cap", Row([], capacitor_vcmi, []), None, [["vcmi"], ["vss"]]),
+        Band("resistors", Row([], resistors_refn, []), Row([], resistors_tail, []),
+             [["refn"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
     ]
 
     stack = max(run_width(row.center) for band in bands for row in (band.upper, band.lower) if row and row.center)
