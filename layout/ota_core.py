@@ -417,21 +417,20 @@ def build():
                 n(f"bp{i}_mb", 1000, 500, 1, f"gp{i}", f"nc{i}p", "vss"),
                 ptap()]
 
-    # boost_n, next to the NMOS cascode and input pair rows
-    def boost_n_pmos(i):
+    # boost_n in one row beside the NMOS cascodes, so that its nodes stay next to the channel's top;
+    # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
+    def boost_n(i):
         return [ntap("vdd"),
-                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
                 well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
                 well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
+                ptap(),
+                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
+                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
                 well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
                 ntap(f"cs{i}n"),
-                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n")]
-
-    def boost_n_nmos(i):
-        return [ptap(),
-                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
+                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n"),
                 n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
-                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
                 n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
                 ptap()]
 
@@ -517,10 +516,9 @@ def build():
              Row(boost_p_nmos(1), cascodes_p, mirror(boost_p_nmos(2))),
              [["vdd"], ["bp"], ["bcp"], ["cmc"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"], ["xp1"],
               ["xp2"], ["gp1"], ["gp2"], ["cs1p", "cs2p"], ["outn"], ["outp"], ["refp"], ["ibias"], ["vss"]]),
-        Band("pair", Row(boost_n_pmos(1), cascodes_n, mirror(boost_n_pmos(2))),
-             Row(boost_n_nmos(1), inputs, mirror(boost_n_nmos(2))),
-             [["vdd"], ["vss"], ["bp"], ["refn"], ["cs1n", "cs2n"], ["nc1n", "nc2n"], ["outn"], ["outp"], ["gn1"],
-              ["gn2"], ["xn1"], ["xn2"], ["fa1n", "fa2n"], ["fb1n", "fb2n"], ["bcn"], ["ibias"], ["inp"], ["inn"],
+        Band("pair", Row(boost_n(1), cascodes_n, mirror(boost_n(2))), Row([], inputs, []),
+             [["vdd"], ["fa1n", "fa2n"], ["nc1n", "nc2n"], ["fb1n", "fb2n"], ["cs1n", "cs2n"], ["gn1"], ["gn2"],
+              ["outn"], ["outp"], ["vss"], ["bp"], ["refn"], ["bcn"], ["ibias"], ["xn1"], ["xn2"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
         Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
              [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["tail"],
