@@ -134,7 +134,7 @@ fifteen `mod_dc` runs are most of it, and each bench's time-out (`minutes` in
 | `benches/` | ngspice decks and command benches named in `signoff/kinota.toml` |
 | `layout/` | the script that draws the OTA core layout |
 | `kinota/` | measurement code: raw-file reader, settling and bit extractors, trim search, layout rules |
-| `tools/`, `tables/` | the gm/ID and gate-delay table generator and its committed output, the crossings runner, the results table generator |
+| `tools/`, `tables/` | the gm/ID and gate-delay table generator and its committed output, the crossings runner, the results table generator, the per-net parasitic capacitance lister |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, run by `make crossings` |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |

@@ -12,54 +12,89 @@ The picture is made by `make layout-image` (tools/layout_image.py).
 
 ## Floorplan
 
-Devices sit in horizontal rows. The main stack takes a column on the vertical axis, in the order
-of the current path, and each row carries the devices of the boosters or the references beside
-it. Rows are listed from the top.
+The core is built from bands. A band has an upper row of devices, a channel of Metal2 tracks
+below it, and usually a lower row that is drawn upside down, so both rows face the same channel.
+Each row has a stack run centred on the pair's axis and a side run on each side of it. Bands are
+listed from the top.
 
-| Row | Left | Centre | Right |
-|---|---|---|---|
-| top | reference PMOS | | CMFB switch PMOS |
-| load | boost_p 1 PMOS | xld1, xld2 | boost_p 2 PMOS |
-| pcas | boost_n 1 PMOS | xcp1, xcp2 | boost_n 2 PMOS |
-| ncas | boost_p 1 NMOS | xcn1, xcn2 | boost_p 2 NMOS |
-| pair | boost_n 1 NMOS | xin1, xin2 | boost_n 2 NMOS |
-| tail | reference NMOS | xtail | CMFB switch NMOS |
-| res_tail, res_refp, res_refn | | xrt, xpr, xnr | |
-| cap | | csp, ccp, xcv, ccn, csn | |
+| Band | Upper row: left, centre, right | Lower row: left, centre, right |
+|---|---|---|
+| cmfb | csn, ccn; CMFB switch PMOS; ccp, csp | CMFB switch NMOS in the centre |
+| load | boost_p 1 PMOS; xld1, xld2; boost_p 2 PMOS | boost_p 1 NMOS; xcp1, xcp2; boost_p 2 NMOS |
+| pair | boost_n 1; xcn1, xcn2; boost_n 2 | xin1, xin2 in the centre |
+| tail | xcv; reference PMOS with xtp and xtc | xbd, xbn1, xpn; xtail, xvn, xtd; xcpn, xcnd, xri |
+| resistors | xnr | xrt, xpr |
 
-Every row has a channel of Metal2 tracks below it. Each device terminal drops a Metal3 stub
-into that channel and lands on its net's track with one Via2. The tracks of each channel are
-listed by hand in the script. A net that appears in more than one channel also has a Metal3 trunk
-in one of two spines, at the left and right edges, and its tracks run out to that trunk. The
-half-circuit 1 nets (xn1, xp1, gn1, gp1, outn, inp and the booster 1 nodes) use the left spine,
-and their counterparts use the right one. vdd and vss have a 1 um trunk in both spines and
-0.6 um tracks.
+Every booster sits beside the cascodes it drives. boost_p is in the load band, where xp1, xp2,
+gp1 and gp2 are, with its PMOS in the upper row and its NMOS in the lower one. boost_n is in the
+pair band with xn1, xn2, gn1 and gn2, and all nine of its devices stand in the upper row, so
+that its nodes take the topmost tracks of the channel and their stubs stay short. The settle
+step is far more sensitive to the boost_n nodes than to the boost_p ones
+(doc/notes/ota-core-wiring-parasitics.md), which is why boost_n gets the wider side run. Each
+CMFB transmission gate has its NMOS right below its PMOS, and the switches of each capacitor
+plate are the ones nearest that capacitor.
 
-Inside a transistor, the sources are joined by a Metal1 comb below the active, the drains by a
-Metal2 bus across the fingers, and the gates by a poly bar with a Metal1 strap above the active.
-Substrate ties (ptap1, 1 x 1 um) stand in every NMOS row, and every NWell has its own ntap1 tie
-to the well's net. This matters for the PMOS cascodes (body on xp1 and xp2), the boost_n input
-pair (body on its tail node) and the boost_p cascodes (body on their sources). Wells of
-different nets are 1.8 um apart (NW.b1).
+## Wiring
 
-The local references are two lists in the script (`references_p`, `references_n`) plus the
-three resistors and xcv. When the references are redesigned, only those lists and the track
-lists of the top, tail and resistor rows change.
+Each device terminal drops a Metal3 stub into its band's channel (or raises one, in the lower
+row) and lands on its net's track with one Via2. The tracks of each band are listed by hand in
+the script. A stub from above and one from below at nearly the same x would meet on Metal3
+unless the one from above lands on the higher track, so `track_order` keeps the listed order as
+far as the stubs allow and stops the build when no order works. Two stubs of one net that land
+side by side share a short Metal3 bridge and one via.
+
+A net that stays in one band has a track only as long as its stubs are apart. This holds for
+every booster node, for gn, gp, xn and xp, and for the CMFB plates. In the pair band the boost_n
+nodes take the tracks right under vdd and gn1 and gn2 come next, away from the long bias
+tracks. Four signal nets join two or
+three bands, on Metal3 risers in the 2.5 um gaps beside the stack:
+
+| Riser | Side | Bands |
+|---|---|---|
+| outn | left | cmfb, load, pair |
+| tail | left | pair, tail |
+| outp | right | cmfb, load, pair |
+| cmc | right | cmfb, load |
+
+The supplies and the bias lines run on two spines at the outer edges, vss and vdd (1 um each)
+on both, ibias, bp, bcn, refn, vcmi and rtail on the left and bcp, refp and vbref on the right.
+Their tracks run from the spine to the farthest pin in the band. vdd and vss tracks are 0.6 um
+wide. In the pair band both rows have substrate ties, so vss has a second track for the lower
+row (`vss:lower` in the track list), which keeps the ties of the two rows from crossing.
+
+Inside a transistor, the sources are joined by a Metal1 comb beside the active, the drains by a
+Metal2 bus across the fingers, and the gates by a poly bar with a Metal1 strap on the far side of
+the active. Substrate ties (ptap1, 1 x 1 um) stand in every NMOS run, and every NWell has its own
+ntap1 tie to the well's net. This matters for the PMOS cascodes (body on xp1 and xp2), the
+boost_n input pair (body on its tail node), the boost_p cascodes (body on their sources) and xtc
+(body on tm). Wells of different nets are 1.8 um apart (NW.b1).
+
+## Changing the devices
+
+Each device group is a list in `build()`, and each piece is one call with its finger width,
+length and finger count and its drain, gate and source nets. A new device goes into the list of
+its group, and any new net goes into the track list of its band. The script stops with a message
+when a band lacks a track, a well has no tie, two shared-track nets overlap or two Metal3 shapes
+of different nets meet. A capacitor piece can stand in a row like a transistor, as xcv does in
+the tail band, so a small MIM capacitor at each booster output would be one more entry in the
+booster's lists.
 
 ## Matching
 
 - Input pair: eight pieces of four 4/0.2 um fingers in the order ABBA ABBA, with a two-finger
   dummy at each end. The dummies have gate, source and drain on vss, so LVS drops them.
-- PMOS loads: twelve pieces of two 5/0.3 um fingers, ABBA ABBA ABBA.
-- NMOS cascodes: four pieces of two fingers, ABBA. PMOS cascodes: four pieces of four fingers,
-  ABBA, each A or B group in its own well.
-- Tail: two halves of 13 fingers, either side of the axis.
+- PMOS loads: eight pieces of six 5/0.3 um fingers, ABBA ABBA.
+- PMOS cascodes: four pieces of eight 5/0.13 um fingers, ABBA, in three wells (A, BB, A).
+- NMOS cascodes: four pieces of four 5/0.13 um fingers, ABBA.
+- Tail: two halves of 24 fingers of 5/0.5 um, either side of the axis. xvn and xtd use the same
+  5 um fingers and sit between the halves.
 - Boosters: booster 2 is booster 1 in mirrored order, about the pair's axis. The CMFB
-  capacitors are mirrored too (csp and ccp left of xcv, ccn and csn right).
+  capacitors are mirrored too (csn and ccn on the left, ccp and csp on the right), and so are
+  their switches, with the reset switch on the axis.
 
 Each piece is a separate PCell. Magic extracts one device per finger, and netgen merges the
-parallel ones, so for example the twelve load pieces of one side match the schematic's
-xld1 (w = 60 um, ng = 12).
+parallel ones, so for example the four load pieces of one side match the schematic's xld1
+(w = 120 um, ng = 24).
 
 ## Kit rules and sign-off
 
@@ -69,7 +104,7 @@ the build.
 
 | Rule | Measured | Limit |
 |---|---|---|
-| LU.b, N+ active outside NWell to the nearest substrate tie | 16.26 um | at most 20 um |
+| LU.b, N+ active outside NWell to the nearest substrate tie | 18.24 um | at most 20 um |
 | Metal2 space beside lines over 0.39 um | 0.300 um | at least 0.24 um |
 | Metal3 space beside lines over 0.39 um | 0.300 um | at least 0.24 um |
 | Metal5 space beside lines over 0.39 um | 1.000 um | at least 0.24 um |
@@ -78,24 +113,29 @@ Metal1, Metal4, the 10 um class of Metal1 to Metal5 and TopMetal2 have no line w
 enough to be judged.
 
 These figures and the ones below come from `signoff run signoff/ota_core.toml` on commit
-43ec2dd. DRC had zero errors in the kit's KLayout deck, and LVS matched uniquely.
+b1a7b3a, which ended in SIGNOFF PASS. DRC had zero errors in the kit's KLayout deck, LVS
+matched, and the planted fault (pair gates in plain alternation) was caught by LVS.
 
 | Figure | Value |
 |---|---|
-| ota_core.area_um2 | 19101 |
-| ota_core.wiring_fF | 1374 |
+| ota_core.area_um2 | 15957 (138.7 x 115.1 um) |
+| ota_core.wiring_fF | 1057 |
 
 | Corner | ota_gain, extracted (dB) |
 |---|---|
-| tt | 71.46 |
-| ss_cold | 68.48 |
-| ss_hot | 60.14 |
-| ff_cold | 76.67 |
-| ff_hot | 68.26 |
+| tt | 73.39 |
+| ss_cold | 72.87 |
+| ss_hot | 66.24 |
+| ff_cold | 77.71 |
+| ff_hot | 69.24 |
 
-The limit is 66 dB. The ss_hot miss is the OTA's headroom and is the same on the schematic
-(60.1 dB), so it is listed in `signoff/pending`. The DC gain does not see the wiring
-capacitance, which is why the extracted and schematic figures agree to 0.01 dB.
+The limit is 66 dB.
 
-On this machine `make layout` took 11 s, the DRC 10 s, LVS 1.5 s and the whole sign-off run of
-`signoff/ota_core.toml` 26 s of wall time on two cores.
+`tools/net_caps.py` lists the parasitic capacitance of each net in an extraction, largest
+first (by default build/extracted/ota_core.spice, which `signoff extract signoff/ota_core.toml
+ota_core` writes in seconds). The booster nodes carry 4 to 9 fF each, gn 16 fF, gp 16 to
+21 fF, xn and xp 31 to 48 fF and the CMFB plates 15 fF. doc/notes/ota-core-wiring-parasitics.md
+has the comparison with the first drawing and the settle figures.
+
+On this machine `make layout` took 12 s, the DRC 10 s, LVS 1 s and the whole sign-off run of
+`signoff/ota_core.toml` about 50 s of wall time.
