@@ -137,5 +137,5 @@ ota_core` writes in seconds). The booster nodes carry 4 to 9 fF each, gn 16 fF, 
 21 fF, xn and xp 31 to 48 fF and the CMFB plates 15 fF. doc/notes/ota-core-wiring-parasitics.md
 has the comparison with the first drawing and the settle figures.
 
-On this machine `make layout` took 12 s, the DRC 10 s, LVS 1 s and the whole sign-off run of
-`signoff/ota_core.toml` about 50 s of wall time.
+On this machine `make layout` took 12 s, the DRC 8 s, LVS 1 s and the whole sign-off run of
+`signoff/ota_core.toml` 25 s of wall time.

@@ -63,8 +63,8 @@ Extracted settle step, `signoff sim signoff/kinota.toml settle --corner CORNER`,
 
 | Corner | First drawing (ns) | Banded, ea59182 (ns) | Banded, b1a7b3a (ns) | Schematic (ns) |
 |---|---|---|---|---|
-| tt | 9.65 | 4.91 | 4.68 | |
-| ss_cold | | 3.41 | | |
+| tt | 9.65 | 4.91 | 4.68 | 4.09 |
+| ss_cold | | 3.41 | 3.41 | |
 | ss_hot | | 4.50 | 4.51 | |
 | ff_cold | | 4.55 | 4.38 | |
 | ff_hot | | 5.76 | 5.51 | 4.73 |
@@ -74,4 +74,5 @@ the extracted output peaks 0.73 % above its final value at 4.5 ns and comes back
 5.5 ns, while the schematic peaks at 0.95 % at 4 ns and is back at 0.5 % by 4.7 ns. The
 settle time thus follows how fast boost_n is with its node capacitance, and what is left on
 those nodes (4.5 to 8.3 fF) is mostly inside the pieces themselves: the source comb, the drain
-bus and the via pads over the well.
+bus and the via pads over the well. Moving boost_n's tail device next to its input pair, which
+took 1.6 fF off the tail nodes and put 1.8 fF on fb, left ff_hot at 5.51 ns.
