@@ -46,8 +46,8 @@ side by side share a short Metal3 bridge and one via.
 A net that stays in one band has a track only as long as its stubs are apart. This holds for
 every booster node, for gn, gp, xn and xp, and for the CMFB plates. In the pair band the boost_n
 nodes take the tracks right under vdd and gn1 and gn2 come next, away from the long bias
-tracks. Four signal nets join two or
-three bands, on Metal3 risers in the 2.5 um gaps beside the stack:
+tracks. Four signal nets join two or three bands, on Metal3 risers in the 2.5 um gaps beside
+the stack:
 
 | Riser | Side | Bands |
 |---|---|---|
