@@ -14,13 +14,18 @@ xld2 xp2 cmc vdd vdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.1
 
 * unit references, 10 uA each
 xbd ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; NMOS unit diode
-xbn1 bp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbn1 nb ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbc bp bcn nb vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; cascode, so xbn1 sits at the unit diode's Vds and bp carries 9.9 to 10.2 uA
 xbpd bp bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; PMOS unit diode
 
-* tail gate: one tail unit as a diode
+* tail gate: one tail unit as a diode at the tail's own Vds
 xtp tm bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xtc tg bcp tm tm sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; cascode, so the feed sits near the unit diode's Vsd
-xtd tg tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a 24th of the tail in the same 5 um fingers, because finger width moves the ratio
+* The replica pair follows the real input common mode, so the diode's drain moves with the tail and
+* the tail's own output conductance is cancelled. Without it the tail undoes the CMFB through Cf.
+xtr1 tg inp td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one input finger each
+xtr2 tg inn td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xtd td tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a 24th of the tail in the same 5 um fingers, because finger width moves the ratio
 
 * input common mode: replica input device over a resistor
 xrp vcmi bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -42,7 +47,10 @@ xvn vbref tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps
 
 * cascode gate biases of the boosters
 xcnp bcn bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xcnd bcn bcn vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; high Vgs, about 0.63 V
+* bp now depends on bcn through xbc, so a weak always-on PMOS keeps bcn off zero at power-up
+xcns bcn vss vdd vdd sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; under 1 uA
+xcnc bcn bcn bcs vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; copy of xbc over a copy of the unit diode
+xcnd bcs bcs vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; bcn about 0.55 to 0.85 V
 xcpn bcp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcpd bcp bcp vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; high Vsg, about 0.65 V
 .ends ota
