@@ -114,3 +114,51 @@ Why it does not reach the design yet:
 
 The next step is to set bp at a matched drain voltage, so that the tail current holds at every
 corner, and then to take the CM loop gain up with a longer tail or a larger CMFB capacitor.
+
+### Second step: bias that tracks ibias, tail that ignores the input common mode
+
+The kit's short NMOS devices have a large output conductance even in saturation: a 2/0.5 um unit at
+10 uA carries 21 % more at 0.8 V of Vds than at its own Vgs, and a 5 um finger at 0.5 um still gives
+about 1.1 per volt of Id near 0.2 V (0.75 per volt at 2 um). Two things followed from it.
+
+- bp was set by xbn1 at vdd - 0.45 V, so bp carried 10.3 to 12.8 uA. xbn1 now has a cascode (xbc)
+  whose gate bcn comes from copies of xbc and of the unit diode in series, so xbn1's drain sits within
+  about 40 mV of the diode's. bp carries 9.9 to 10.2 uA at every corner and the tail 218 to 245 uA
+  (180 to 294 uA before). Because bp now depends on bcn, the first try found a zero-current operating
+  point at ss_cold; a 0.15/5 um PMOS with its gate at vss (xcns) now feeds bcn well under 1 uA, which
+  removes that state.
+- The tail's conductance carried the output common mode back through Cf and the input pair, which
+  is what R11 of the design review describes. With an ideal tail the `loops` bench gave 37 dB at tt.
+  The tail diode now sits under a replica pair gated by inp and inn (xtr1, xtr2), so its drain follows
+  the tail node and the tail's own conductance is cancelled by matching, not by a tuned gain.
+
+Figures of this step (schematic, references xrt and xnr unchanged):
+
+| corner | gain_db | tail | pair | NMOS cascode | PMOS cascode | load | stack_margin_v |
+|---|---|---|---|---|---|---|---|
+| tt | 72.8 | 18.7 | 22.5 | 79.8 | 151.3 | 56.9 | -0.001 |
+| ss_cold | 71.2 | 40.0 | 50.6 | 83.2 | 71.1 | 65.9 | 0.020 |
+| ss_hot | 66.6 | 4.3 | 13.7 | 40.2 | 16.6 | 32.4 | -0.016 |
+| ff_cold | 76.7 | 26.5 | 25.1 | 114.3 | 281.0 | 69.9 | 0.007 |
+| ff_hot | 68.8 | -11.7 | -12.6 | 75.4 | 194.2 | 67.5 | -0.032 |
+
+| bench | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| loops | boost_n_pm_deg | 59.8 | 60.9 | 62.8 | 57.9 | 61.0 |
+| loops | boost_p_pm_deg | 71.8 | 76.1 | 76.0 | 67.6 | 80.2 |
+| loops | cmfb_pm_deg | 100.1 | 92.2 | 99.5 | 101.0 | 106.7 |
+| loops | cmfb_lf_gain_db_phase2 | 29.6 | 41.4 | 29.4 | 28.1 | 10.4 |
+| loops | cmfb_lf_gain_db_phase1 | 25.8 | 38.6 | 26.6 | 22.0 | 0.4 |
+| settle | time_ns | 4.01 | | | | |
+
+At ff_hot the common-mode loop gain is read at 100 Hz, where leakage at 100 C pulls it down. The
+same run gives 18.3 to 19.7 dB (phase 2) and 15.2 to 16.8 dB (phase 1) from 1 kHz to 1 MHz, which
+is the band where the loop works in operation.
+
+The lower tail current also lowered the tail node by about 30 mV, so the NMOS half's margins moved
+from the tail and the pair to the NMOS cascode. Retuning xrt and xnr does not close the shares at
+both hot corners, because the rppd drops move about 20 % more at ss_hot than at ff_hot. For example
+xrt 33 um, xnr 58 um, xvn 0.3 um and xvr 10 um (which lifts the output common mode by 16 mV at
+ff_hot only) met every share at ss_hot but left the pair 11 mV short at ff_hot, and ss_hot fell to
+65.7 dB. The gain at ss_hot follows the NMOS cascode's margin (65.2 dB at 11 mV, 66.6 dB at 40 mV),
+because the boost loops have only 35 dB (boost_n) and 17 to 26 dB (boost_p) at low frequency.
