@@ -149,7 +149,8 @@ Figures of this step (schematic, references xrt and xnr unchanged):
 | loops | cmfb_pm_deg | 100.1 | 92.2 | 99.5 | 101.0 | 106.7 |
 | loops | cmfb_lf_gain_db_phase2 | 29.6 | 41.4 | 29.4 | 28.1 | 10.4 |
 | loops | cmfb_lf_gain_db_phase1 | 25.8 | 38.6 | 26.6 | 22.0 | 0.4 |
-| settle | time_ns | 4.01 | | | | |
+| settle | time_ns | 4.01 | 3.08 | 4.01 | | |
+| settle | step_error_pct | 0.26 | 0.28 | 0.32 | | |
 
 At ff_hot the common-mode loop gain is read at 100 Hz, where leakage at 100 C pulls it down. The
 same run gives 18.3 to 19.7 dB (phase 2) and 15.2 to 16.8 dB (phase 1) from 1 kHz to 1 MHz, which
@@ -162,3 +163,14 @@ xrt 33 um, xnr 58 um, xvn 0.3 um and xvr 10 um (which lifts the output common mo
 ff_hot only) met every share at ss_hot but left the pair 11 mV short at ff_hot, and ss_hot fell to
 65.7 dB. The gain at ss_hot follows the NMOS cascode's margin (65.2 dB at 11 mV, 66.6 dB at 40 mV),
 because the boost loops have only 35 dB (boost_n) and 17 to 26 dB (boost_p) at low frequency.
+
+`mod_dc` at tt with vin_fs = 0.5 gives 1.391 mW and a mean error of 0.0078 FS on this version.
+
+With wiring loads estimated from the drawn core (35 fF on every booster node, 53 fF on xn, 60 fF on
+xp, 90 fF on the outputs, 110 fF on cmc and 58 fF on tail, in a copy of the cells only), settle at tt
+takes 7.27 ns. Twice the booster current with the mirrors at 0.25 um brings it to 4.51 ns, and with
+the mirrors kept at 0.5 um to 4.82 ns, but ota_dc at ss_hot then falls to 61.0 and 63.8 dB, because
+the boosters' own output resistance halves with their current. The boosters need more current
+together with more gain (a cascoded mirror, or longer devices at the same current) before the drawn
+core can meet 5.5 ns. That step, the stack shares at ff_hot and the offset runs are still open, so
+this attempt does not reach the design either.
