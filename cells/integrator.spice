@@ -18,11 +18,10 @@ xcsp slp srp cap_cmim w=14.09u l=14.09u
 xcsn sln srn cap_cmim w=14.09u l=14.09u
 xs1p slp gsp sp vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xs1n sln gsn sn vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* hi is vrefp and lo is vrefn, where the other half of a transmission gate would be off
-xs2p slp dpb hi vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xs3p slp dn lo vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xs2n sln dp lo vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xs3n sln dnb hi vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xs2p slp hi dp dpb vdd vss tgate wn=6u wp=12u
+xs3p slp lo dn dnb vdd vss tgate wn=6u wp=12u
+xs2n sln lo dp dpb vdd vss tgate wn=6u wp=12u
+xs3n sln hi dn dnb vdd vss tgate wn=6u wp=12u
 xs4p srp g1a vcmi vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xs4n srn g1a vcmi vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xs5p srp g2a sumn vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -35,9 +34,10 @@ xcap alp arp cap_cmim w=2.18u l=2.18u
 xcan aln arn cap_cmim w=2.18u l=2.18u
 xa1p alp ap p1 p1b vdd vss tgate wn=0.6u wp=1.2u
 xa1n aln an p1 p1b vdd vss tgate wn=0.6u wp=1.2u
-* ahi and alo are both vcm here, so one gate on phase 2 does what a pair on dp and dn would
-xa2p alp ahi p2 p2b vdd vss tgate wn=0.3u wp=0.6u
-xa2n aln alo p2 p2b vdd vss tgate wn=0.3u wp=0.6u
+xa2p alp ahi dp dpb vdd vss tgate wn=0.3u wp=0.6u
+xa3p alp alo dn dnb vdd vss tgate wn=0.3u wp=0.6u
+xa2n aln alo dp dpb vdd vss tgate wn=0.3u wp=0.6u
+xa3n aln ahi dn dnb vdd vss tgate wn=0.3u wp=0.6u
 xa4p arp g1a vcmi vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xa4n arn g1a vcmi vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xa5p arp g2a sumn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -84,11 +84,10 @@ xcap alp arp cap_cmim w=5.11u l=5.11u
 xcan aln arn cap_cmim w=5.11u l=5.11u
 xa1p alp g1a ap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xa1n aln g1a an vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* ahi is vrefp and alo is vrefn, as on the first integrator's branch s
-xa2p alp dpb ahi vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xa3p alp dn alo vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa2n aln dp alo vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xa3n aln dnb ahi vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xa2p alp ahi dp dpb vdd vss tgate wn=1u wp=2u
+xa3p alp alo dn dnb vdd vss tgate wn=1u wp=2u
+xa2n aln alo dp dpb vdd vss tgate wn=1u wp=2u
+xa3n aln ahi dn dnb vdd vss tgate wn=1u wp=2u
 xa4p arp g1a vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xa4n arn g1a vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xa5p arp g2a sumn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
