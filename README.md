@@ -110,10 +110,12 @@ One `mod_dc` run (the whole modulator at one DC input, 292 clock cycles) evaluat
 the kit's PSP model: the clock driver now has 84 MOS instead of 148, and the bootstrapped switches
 add 52 net. Run times differ by two or more between machines, so the budget is a ratio against
 the first build, measured side by side on one machine: the two tt decks for vin_fs = 0 were
-started together while other simulations shared the cores. This version took 580 CPU-seconds
-against the first build's 546, a ratio of 1.06, against a budget of 0.4, so the budget is missed.
-With a 50 fC charge tolerance the same comparison gave 0.74, but that setting stopped the ss_hot
-run and was taken out. `doc/notes/modulator-run-time-ratio.md` has the figures and what was tried.
+started together while other simulations shared the cores. This version took 561 CPU-seconds
+against the first build's 507, a ratio of 1.11, against a budget of 0.4, so the budget is missed
+(the first such pair gave 580 against 546). Looser charge tolerances and step limits cut the run
+by up to a quarter, but they moved the common-mode figures or stopped slow-corner runs during a
+comparator decision, so none is used. `doc/notes/modulator-run-time-ratio.md` has the figures
+and what was tried.
 
 The whole CI run (`bash .ci/run` in a clean clone of commit 14f44a9 with an empty HOME, 8 cores)
 took 24.1 minutes of wall time and 170 CPU-minutes, of which the sign-off's spec check took

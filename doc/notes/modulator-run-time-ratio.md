@@ -89,7 +89,169 @@ which flatters it. Those figures used the 50 fC charge tolerance. With the defau
 which this version keeps, the same side-by-side comparison gave 546 CPU-seconds for the first
 build against 580 for this version (697 and 741 s of wall time), a ratio of 1.06: the
 bootstrapped switches and their drivers take back everything that the clock driver saved. The
-0.4 budget is missed. This is the first recorded attempt at that budget.
+0.4 budget is missed. This is the first recorded attempt at that budget. The second attempt
+below measured the same pair again at 507 and 561 CPU-seconds, a ratio of 1.11.
 
-The next cuts to try are the time points at the clock edges (about 110 a cycle) and the device
+The next cuts to try are the time points at the clock edges (about 110 a cycle with the 50 fC
+tolerance, 130 of 170 at the default one in the second attempt's count) and the device
 count of the switch drivers and the bias generator's trim mirrors.
+
+## Second attempt at the budget
+
+The second attempt looked for the time points first. It ended with no change to the design or
+to the `mod_dc` deck, because everything that cut the run either moved a printed figure, broke
+a block's own bench, or stopped a slow-corner run.
+
+### Where the time goes
+
+We ran the tt deck at vin_fs = 0 for 24 cycles with every node saved and read cycles 8 to 23.
+Each cycle takes 170 accepted time points, and about one attempted point in six is rejected by
+the truncation error. ngspice needs 3.8 Newton iterations for each attempted point. The quiet
+stretches between edges run at the 0.5 ns step limit, and about 130 points a cycle fall in the
+two windows from the fall of one bench phase to the end of the other phase's rise.
+
+For each accepted point we took the node whose slope changed most since the point before, as a
+stand-in for the node that set the step (stock ngspice names a node only when a run stops).
+
+| block holding that node | points a cycle |
+|---|---|
+| clock driver and its output lines | 75 |
+| bootstrapped gates | 32 |
+| none (step limit) | 19 |
+| capacitor networks | 16 |
+| comparator, bit and its inverters | 10 |
+| OTA cores | 10 |
+| bench clock sources | 8 |
+| total | 170 |
+
+The clock driver and the bootstrapped gates hold about 60 % of the points. Each bench edge sets
+off a chain of about eight stages (input inverter, gating NAND or NOR, advanced driver, three
+delay inverters, the gates' own internal nodes), and every stage edge takes its own three to
+five points because the stages switch one after the other. The comparator's decision and the
+bit's way into the DAC selects add a third window of about 20 points just after phase 1 begins.
+
+### What was tried
+
+Newton iterations of the same 24-cycle run (375 ns), tt, vin_fs = 0, unless a corner is named.
+
+| change | accepted | rejected | iterations | against default |
+|---|---|---|---|---|
+| default (chgtol 10 fC, 0.5 ns step limit) | 4,080 | 828 | 18,748 | 1.00 |
+| bypass=1 | 4,080 | 828 | 18,748 | 1.00 |
+| bench clock edges of 200 ps instead of 50 ps | 3,845 | 960 | 18,398 | 0.98 |
+| 1 ns step limit | 3,873 | 834 | 18,120 | 0.97 |
+| chgtol 20 fC | 3,473 | 727 | 16,557 | 0.88 |
+| chgtol 30 fC | 3,155 | 603 | 15,225 | 0.81 |
+| chgtol 30 fC and abstol 0.1 nA | 3,155 | 602 | 14,901 | 0.79 |
+| ss_hot, default | 3,767 | 792 | 17,223 | 1.00 |
+| ss_hot, chgtol 30 fC | 2,895 | 494 | 13,779 | 0.80 |
+| ss_hot, chgtol 50 fC | 2,603 | 407 | 12,725 | 0.74 |
+
+The bypass option does nothing for the PSP devices, and slower bench edges trade fewer points
+for more rejected ones. The charge tolerance is the one setting with a real gain, and it fails
+on two counts:
+
+- It moves the common-mode figures. With 30 fC in the deck, the tt run at vin_fs = 0 gave an x1
+  common-mode error of 6.316 mV against 5.291 mV, an x2 error of 12.33 against 11.74 mV and a
+  summing-node error after release of -9.83 against -10.33 mV. The CMFB's 20 fF and 60 fF
+  capacitors hold less than 30 fC, so their charge error is no longer held relative to reltol.
+- It stops slow-corner runs. The same deck stopped at ss_cold, vin_fs = -0.5 with 'timestep too
+  small' on phi1 at 1.313 us, 0.6 ns after phase 1 began.
+
+We reproduced the earlier 50 fC stop on this version: the ss_hot run at vin_fs = 0 stopped at
+2.06326 us on phi1, as in the earlier CI run. At that moment the comparator was resolving -1.2 mV on x2,
+its latch nodes stood at 0.59 and 0.46 V, and the last 63 ns took 75,000 of the run's 144,000
+Newton iterations. The same deck with a 0.45 ns step limit instead of 0.5 ns, or with 30 fC,
+ran past 2.2 us. The stop depends on the exact step sequence into a slow comparator decision, so
+any setting that lengthens the steps there can stop a different run. Every stop we have seen
+(50 fC at ss_hot, 30 fC and 2 ns at ss_cold) came 0.6 to 0.8 ns after phase 1 began, while the
+comparator decided. A 2 ns step limit on this version ran the ss_cold run at vin_fs = -0.5
+through 2.4 us, which is the same kind of luck.
+
+Fewer settling cycles were ruled out by a full ss_cold run at vin_fs = +0.5 with x1 and x2
+saved. The output common mode of both integrators settles after reset release with a time
+constant of about 13 cycles, so the 32 cycles before the counted bits are needed.
+
+| cycles after start (reset ends at 4) | 4 to 8 | 12 to 16 | 24 to 36 | 36 to 100 | 200 to 292 |
+|---|---|---|---|---|---|
+| x1 common mode (V) | 0.6171 | 0.6085 | 0.6012 | 0.5989 | 0.5986 |
+| x2 common mode (V) | 0.6300 | 0.6161 | 0.6052 | 0.6025 | 0.6022 |
+
+Counting from 8 cycles after release would have saved 8 % of the run, but it would put up to
+10 mV of this settling into the common-mode figures.
+
+The one device cut tried was in the capacitor networks. The reference switches of the first
+integrator's branch s and of the second integrator's DAC capacitor became single devices (PMOS
+to vrefp, NMOS to vrefn), and the first integrator's resonator plates went to vcm through one
+gate on phase 2 instead of two on dp and dn, which is the same function. That took 12 MOS out
+(446 instead of 458). Side by side with the first build it ran 611 against 594 CPU-seconds. At
+tt and vin_fs = 0 the power and the x1 figures moved by less than 0.2 %, the summing-node error
+while converting by 3 %. It was taken out again because the block benches failed on it: `stress`
+gave 1.361 V at ss_cold against the 1.32 V of switch_stress (1.236 V before), and `settle` at
+ss_hot rose from 3.42 to 5.34 ns, because the settle bench holds the DAC capacitor at vcm, where a
+single device is weak. The resonator change alone would save
+only 4 MOS.
+
+### Side by side
+
+The first build's deck and this version's, both generated by `signoff sim` for tt and vin_fs
+= 0 with `rusage all` added after the transient, were started together on one machine, one
+ngspice each, while other simulations shared the cores. CPU time is ngspice's own analysis time.
+
+| | first build | this version | ratio |
+|---|---|---|---|
+| MOS | 470 | 458 | 0.97 |
+| accepted time points | 44,180 | 49,831 | 1.13 |
+| rejected time points | 10,771 | 10,188 | |
+| Newton iterations | 210,325 | 229,970 | 1.09 |
+| device load time (s) | 445 | 488 | 1.10 |
+| CPU time (s) | 507 | 561 | 1.11 |
+| wall time (s) | 508 | 563 | |
+
+The ratio is 1.11 against the budget of 0.4, so the budget is still missed. This pair replaces
+the 546 and 580 CPU-seconds (1.06) of the first attempt, measured the same way at another time,
+and the two pairs show how far the ratio moves with the load from other jobs. The first build
+finished 54 s earlier, so the last minute of this version ran under a slightly lighter load.
+
+### Figures
+
+`signoff sim signoff/kinota.toml mod_dc -j 3` on this version (schematic) ran all 15 runs
+through, 503 to 599 s of wall time each with three runs at a time. Every printed figure is the
+same, to the printed digit, as in the recorded clean-clone run of 14f44a9 that the README tables
+come from, because the design and the deck are the same.
+
+| corner | mean_error_fs | power_mw | x1 range (V) | x1 cm error (mV) | x2 cm error (mV) | lowest bit high (V) | highest bit low (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 to 0.0078 | 1.3751 to 1.3772 | 0.5069 to 0.7008 | 5.29 to 5.34 | 11.74 to 11.77 | 1.1937 | 0.0097 |
+| ss_cold | 0 | 0.9995 to 1.0009 | 0.5089 to 0.6828 | -3.24 to -0.77 | 2.26 to 2.93 | 1.0738 | 0.0080 |
+| ss_hot | 0 to 0.0078 | 1.0530 to 1.0554 | 0.5128 to 0.6918 | 3.11 to 3.20 | 9.14 to 9.18 | 1.0755 | 0.0077 |
+| ff_cold | 0 to 0.0078 | 1.7839 to 1.7844 | 0.5163 to 0.6955 | 7.75 to 7.79 | 16.05 to 16.09 | 1.3140 | 0.0121 |
+| ff_hot | 0 to 0.0078 | 1.8217 to 1.8222 | 0.5126 to 0.7040 | 10.06 to 10.09 | 19.26 to 19.28 | 1.3163 | 0.0124 |
+
+### Time-outs
+
+In the recorded clean-clone CI run of 14f44a9, signoff ran at most eight runs at a time on the
+eight cores, so each run had about one core while all of CI's benches shared the machine. The
+longest run of each bench took the wall time below (from the run folders' file times), and every
+time-out in `signoff/kinota.toml` is at least three times that, so none was changed.
+
+| bench | runs | longest run (min) | three times (min) | minutes |
+|---|---|---|---|---|
+| ota_dc | 5 | 0.06 | 0.2 | 5 |
+| mod_dc | 15 | 11.8 | 35.3 | 60 |
+| ota_ac | 5 | 0.13 | 0.4 | 10 |
+| loops | 5 | 0.48 | 1.4 | 10 |
+| bias_start | 10 | 0.06 | 0.2 | 10 |
+| bias_trim | 100 | 0.05 | 0.2 | 15 |
+| settle | 5 | 3.1 | 9.3 | 30 |
+| stress | 5 | 0.60 | 1.8 | 15 |
+| ota_offset | 40 | 0.01 | 0.03 | 5 |
+| comparator_offset | 40 | 0.26 | 0.8 | 10 |
+
+### What is left
+
+The budget needs the clock-edge windows to shrink, not the tolerances. The most promising ways
+are a clock driver whose delay stages overlap, so that one set of points serves several stage
+edges, and bootstrapped gates with fewer internal nodes that switch in sequence. Both change
+blocks that `stress` and `settle` judge at every corner, and each must be shown at all 15
+`mod_dc` runs.
