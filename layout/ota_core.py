@@ -128,11 +128,13 @@ def via_stack(piece, x, y):
 def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
     polygons = kit.cell("nmos" if kind == "n" else "pmos", w=f"{finger * fingers / 1000:g}u",
                         l=f"{length / 1000:g}u", ng=fingers)
-    strips = sorted(b for b in bounds(polygons, METAL1) if b[1] == 0 and b[3] == finger)
-    strips = sorted(set(strips))
-    gates = sorted(set(bounds(polygons, GATPOLY)))
     activ = bounds(polygons, ACTIV)
     width = max(b[2] for b in activ)
+    # a finger under 0.3 um comes as a dog bone, its contacts on 0.3 um squares, so the terminals
+    # below are placed on the drawn active's height, not on the finger width
+    finger = max(b[3] for b in activ)
+    strips = sorted(set(b for b in bounds(polygons, METAL1) if b[1] >= 0 and b[3] <= finger))
+    gates = sorted(set(bounds(polygons, GATPOLY)))
     assert len(strips) == fingers + 1 and len(gates) == fingers, name
 
     # 0.35 um beside the active keeps neighbouring pSD apart (pSD.b)
@@ -143,8 +145,8 @@ def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
 
     # source comb below the active
     boxes.append(box(METAL1, left + 100, COMB_BOTTOM, right - 100, COMB_TOP))
-    for x0, _, x1, _ in strips[0::2]:
-        boxes.append(box(METAL1, x0, COMB_TOP, x1, 0))
+    for x0, y0, x1, _ in strips[0::2]:
+        boxes.append(box(METAL1, x0, COMB_TOP, x1, y0 + 100))
 
     # drain bus over the active
     drain_y = snap(finger / 2)
@@ -462,10 +464,11 @@ def build():
     dummy = lambda: n("dummy", 4000, 200, 2, "vss", "vss", "vss")
     inputs = [ptap(), dummy()] + [pair(side) for side in "12211221"] + [dummy(), ptap()]
 
-    # tail halves with the tail diode and the vbref sink, both in the tail's 5 um fingers, between them
+    # tail halves with the vbref sink, the tail diode and its replica pair between them
     tail_half = lambda: n("tail", 5000, 500, 24, "tail", "tg", "vss")
-    tails = [ptap(), tail_half(), ptap(), n("vn", 5000, 500, 2, "vbref", "tg", "vss"),
-             n("td", 5000, 500, 2, "tg", "tg", "vss"), ptap(), tail_half(), ptap()]
+    tails = [ptap(), tail_half(), ptap(), n("tr1", 4000, 200, 1, "tg", "inp", "td"),
+             n("vn", 5000, 500, 2, "vbref", "tg", "vss"), n("td", 5000, 500, 2, "td", "tg", "vss"),
+             n("tr2", 4000, 200, 1, "tg", "inn", "td"), ptap(), tail_half(), ptap()]
 
     # local references
     references_p = [ntap("vdd"),
@@ -473,6 +476,7 @@ def build():
                     well(p("rp", 6000, 500, 1, "vcmi", "bp", "vdd"), "vdd"),
                     well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
+                    well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
                     well(p("vr", 6500, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
                     well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
                     well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
@@ -481,12 +485,14 @@ def build():
                     ntap("tm")]
     references_n_left = [ptap(),
                          n("bd", 2000, 500, 1, "ibias", "ibias", "vss"),
-                         n("bn1", 2000, 500, 1, "bp", "ibias", "vss"),
+                         n("bn1", 2000, 500, 1, "nb", "ibias", "vss"),
+                         n("bc", 5000, 500, 4, "bp", "bcn", "nb"),
                          n("pn", 2000, 500, 1, "refp", "ibias", "vss"),
                          ptap()]
     references_n_right = [ptap(),
                           n("cpn", 2000, 500, 1, "bcp", "ibias", "vss"),
-                          n("cnd", 500, 1000, 1, "bcn", "bcn", "vss"),
+                          n("cnc", 5000, 500, 4, "bcn", "bcn", "bcs"),
+                          n("cnd", 2000, 500, 1, "bcs", "bcs", "vss"),
                           n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
                           ptap()]
     resistors_refn = [resistor(kit, "nr", 54800, "refn", "vss")]
@@ -521,8 +527,8 @@ def build():
               ["outn"], ["outp"], ["vss"], ["bp"], ["refn"], ["bcn"], ["ibias"], ["xn1"], ["xn2"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
         Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
-             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["tail"],
-              ["ibias"], ["refp"], ["rtail"], ["vss"]]),
+             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
+              ["inp"], ["inn"], ["nb"], ["bcs"], ["ibias"], ["refp"], ["rtail"], ["vss"]]),
         Band("resistors", Row([], resistors_refn, []), Row([], resistors_tail, []),
              [["refn"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
     ]
@@ -571,7 +577,7 @@ def wire(drawing):
 
     # signal nets between bands rise beside the stack, half circuit 1 on the left
     trunk_x = defaultdict(list)
-    for sign, nets in ((-1, ["outn", "tail"]), (1, ["outp", "cmc"])):
+    for sign, nets in ((-1, ["outn", "tail", "inp"]), (1, ["outp", "cmc", "inn"])):
         for number, net in enumerate(nets):
             trunk_x[net].append((sign * (drawing.stack // 2 + 800 + number * (TRACK + SPACE)), TRACK))
 
