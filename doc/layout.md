@@ -22,7 +22,7 @@ listed from the top.
 | cmfb | csn, ccn; CMFB switch PMOS; ccp, csp | CMFB switch NMOS in the centre |
 | load | boost_p 1 PMOS; xld1, xld2; boost_p 2 PMOS | boost_p 1 NMOS; xcp1, xcp2; boost_p 2 NMOS |
 | pair | boost_n 1; xcn1, xcn2; boost_n 2 | xin1, xin2 in the centre |
-| tail | xcv; reference PMOS with xtp and xtc | xbd, xbn1, xpn; xtail, xvn, xtd; xcpn, xcnd, xri |
+| tail | xcv; reference PMOS with xcns, xtp and xtc | xbd, xbn1, xbc, xpn; xtail, xtr1, xvn, xtd, xtr2; xcpn, xcnc, xcnd, xri |
 | resistors | xnr | xrt, xpr |
 
 Every booster sits beside the cascodes it drives. boost_p is in the load band, where xp1, xp2,
@@ -46,15 +46,18 @@ side by side share a short Metal3 bridge and one via.
 A net that stays in one band has a track only as long as its stubs are apart. This holds for
 every booster node, for gn, gp, xn and xp, and for the CMFB plates. In the pair band the boost_n
 nodes take the tracks right under vdd and gn1 and gn2 come next, away from the long bias
-tracks. Four signal nets join two or three bands, on Metal3 risers in the 2.5 um gaps beside
-the stack:
+tracks. Six signal nets join two or three bands, on Metal3 risers in the 2.5 um gaps beside
+the stack. The inputs need a riser because the replica pair over the tail diode (xtr1, xtr2)
+takes its gates from inp and inn in the tail band:
 
 | Riser | Side | Bands |
 |---|---|---|
 | outn | left | cmfb, load, pair |
 | tail | left | pair, tail |
+| inp | left | pair, tail |
 | outp | right | cmfb, load, pair |
 | cmc | right | cmfb, load |
+| inn | right | pair, tail |
 
 The supplies and the bias lines run on two spines at the outer edges, vss and vdd (1 um each)
 on both, ibias, bp, bcn, refn, vcmi and rtail on the left and bcp, refp and vbref on the right.
@@ -64,8 +67,10 @@ row (`vss:lower` in the track list), which keeps the ties of the two rows from c
 
 Inside a transistor, the sources are joined by a Metal1 comb beside the active, the drains by a
 Metal2 bus across the fingers, and the gates by a poly bar with a Metal1 strap on the far side of
-the active. Substrate ties (ptap1, 1 x 1 um) stand in every NMOS run, and every NWell has its own
-ntap1 tie to the well's net. This matters for the PMOS cascodes (body on xp1 and xp2), the
+the active. A finger under 0.3 um (xcns, 0.15 um) comes from the PCell as a dog bone with its
+contacts on 0.3 um squares, so the script places its terminals on the drawn active's height
+rather than on the finger width. Substrate ties (ptap1, 1 x 1 um) stand in every NMOS run, and
+every NWell has its own ntap1 tie to the well's net. This matters for the PMOS cascodes (body on xp1 and xp2), the
 boost_n input pair (body on its tail node), the boost_p cascodes (body on their sources) and xtc
 (body on tm). Wells of different nets are 1.8 um apart (NW.b1).
 
@@ -87,7 +92,8 @@ booster's lists.
 - PMOS cascodes: four pieces of eight 5/0.13 um fingers, ABBA, in three wells (A, BB, A).
 - NMOS cascodes: four pieces of four 5/0.13 um fingers, ABBA.
 - Tail: two halves of 24 fingers of 5/0.5 um, either side of the axis. xvn and xtd use the same
-  5 um fingers and sit between the halves.
+  5 um fingers and sit between the halves, with the replica pair (one 4/0.2 um input finger
+  each) on either side of them.
 - Boosters: booster 2 is booster 1 in mirrored order, about the pair's axis. The CMFB
   capacitors are mirrored too (csn and ccn on the left, ccp and csp on the right), and so are
   their switches, with the reset switch on the axis.
@@ -113,29 +119,29 @@ Metal1, Metal4, the 10 um class of Metal1 to Metal5 and TopMetal2 have no line w
 enough to be judged.
 
 These figures and the ones below come from `signoff run signoff/ota_core.toml` on commit
-b1a7b3a, which ended in SIGNOFF PASS. DRC had zero errors in the kit's KLayout deck, LVS
+bd91726, which ended in SIGNOFF PASS. DRC had zero errors in the kit's KLayout deck, LVS
 matched, and the planted fault (pair gates in plain alternation) was caught by LVS.
 
 | Figure | Value |
 |---|---|
-| ota_core.area_um2 | 15957 (138.7 x 115.1 um) |
-| ota_core.wiring_fF | 1057 |
+| ota_core.area_um2 | 16848 (142.7 x 118.1 um) |
+| ota_core.wiring_fF | 1118 |
 
 | Corner | ota_gain, extracted (dB) |
 |---|---|
-| tt | 73.39 |
-| ss_cold | 72.87 |
-| ss_hot | 66.24 |
-| ff_cold | 77.71 |
-| ff_hot | 69.24 |
+| tt | 72.76 |
+| ss_cold | 71.18 |
+| ss_hot | 66.60 |
+| ff_cold | 76.69 |
+| ff_hot | 68.78 |
 
 The limit is 66 dB.
 
 `tools/net_caps.py` lists the parasitic capacitance of each net in an extraction, largest
 first (by default build/extracted/ota_core.spice, which `signoff extract signoff/ota_core.toml
 ota_core` writes in seconds). The booster nodes carry 4 to 9 fF each, gn 16 fF, gp 16 to
-21 fF, xn and xp 31 to 48 fF and the CMFB plates 15 fF. doc/notes/ota-core-wiring-parasitics.md
+22 fF, xn and xp 32 to 49 fF, the inputs 26 to 34 fF and the CMFB plates 15 fF. doc/notes/ota-core-wiring-parasitics.md
 has the comparison with the first drawing and the settle figures.
 
-On this machine `make layout` took 12 s, the DRC 8 s, LVS 1 s and the whole sign-off run of
-`signoff/ota_core.toml` 25 s of wall time.
+On this machine `make layout` took 12 s, the DRC 6 s, LVS 1 s and the whole sign-off run of
+`signoff/ota_core.toml` 27 s of wall time.

@@ -69,10 +69,31 @@ Extracted settle step, `signoff sim signoff/kinota.toml settle --corner CORNER`,
 | ff_cold | | 4.55 | 4.38 | |
 | ff_hot | | 5.76 | 5.51 | 4.73 |
 
-ff_hot still misses by 14 ps. There the step overshoots with the slow tail of the boost loop:
+On that OTA ff_hot missed by 14 ps. There the step overshoots with the slow tail of the boost loop:
 the extracted output peaks 0.73 % above its final value at 4.5 ns and comes back to 0.5 % at
 5.5 ns, while the schematic peaks at 0.95 % at 4 ns and is back at 0.5 % by 4.7 ns. The
 settle time thus follows how fast boost_n is with its node capacitance, and what is left on
 those nodes (4.5 to 8.3 fF) is mostly inside the pieces themselves: the source comb, the drain
 bus and the via pads over the well. Moving boost_n's tail device next to its input pair, which
 took 1.6 fF off the tail nodes and put 1.8 fF on fb, left ff_hot at 5.51 ns.
+
+## Revised OTA
+
+The OTA of doc/notes/ota-headroom-attempts.md (Attempt 2, second step) adds a cascode under bp,
+the stack that sets bcn and a replica pair over the tail diode. Commit bd91726 draws these in the
+tail band, with inp and inn taken down to the replica pair on risers of their own. The booster
+nodes keep their 4 to 9 fF, the inputs carry 26 to 34 fF and the whole core 1118 fF. The
+extracted settle step now meets the limit at every corner, the slowest being ff_hot with 150 ps
+to spare:
+
+| Corner | settle, extracted (ns) | Step error (%) |
+|---|---|---|
+| tt | 3.29 | 0.30 |
+| ss_cold | 3.43 | 0.32 |
+| ss_hot | 4.68 | 0.35 |
+| ff_cold | 4.20 | 0.27 |
+| ff_hot | 5.35 | 0.31 |
+
+The gain of the same extraction (`signoff run signoff/ota_core.toml`) is 66.6 dB at ss_hot,
+within 0.6 dB of the 66 dB limit, so a faster boost_n that gives up any of its gain would have
+to find it elsewhere.
