@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup modulator unit signoff test tables plots pending crossings layout layout-image
+.PHONY: all setup modulator unit signoff test tables plots pending crossings layout layout-image extract
 
 all: test
 
@@ -31,7 +31,13 @@ layout: setup
 layout-image: layout
 	$(PYTHON_EXE) tools/layout_image.py build/layout/ota_core.gds doc/ota_core_layout.png
 
-signoff: layout
+# extracted core with its parallel fingers merged, which the configurations simulate
+extract: layout
+	signoff extract -D merged= signoff/ota_core.toml ota_core --to build/magic
+	@mkdir -p build/extracted
+	$(PYTHON) tools/merge_fingers.py build/magic/ota_core.spice build/extracted/ota_core_merged.spice
+
+signoff: extract
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -53,5 +59,5 @@ plots:
 	$(PYTHON) tools/plots.py --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 4

@@ -62,7 +62,7 @@ def source(run: Path, bench: str) -> str:
     cells = list((run / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         return "unknown"
-    if all("extracted by Magic" in path.read_text(errors="replace") for path in cells):
+    if all("extracted by" in path.read_text(errors="replace") for path in cells):
         return "extracted core"
     return "schematic"
 
