@@ -4,11 +4,13 @@ KINOTA plan review
 The plan was reviewed before design work by reading and arithmetic only, and the first build
 was reviewed again by re-measuring its figures. Each row below is a failing case that a review
 could show, with the fix the design carries and the run that covers it. Rows R9 and R10 were
-added during the first build.
+added during the first build, R23 and R24 when the OTA core was drawn.
 
 Unless a row says otherwise, its results come from one recorded run: ``signoff run
-signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit 14f44a9, 8 cores,
-empty HOME (2026-12-25). They are schematic figures.
+signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit 7dfc684, 8 cores,
+empty HOME (2026-12-25). Benches that contain the OTA core (``ota_dc``, ``ota_ac``, ``settle``,
+``stress``, ``mod_dc``, ``ota_offset``) simulated it from its extracted layout and every other
+block from its schematic; ``loops``, the bias benches and ``comparator_offset`` are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +28,22 @@ empty HOME (2026-12-25). They are schematic figures.
      - The step is made in the second integrator (0.5 V on Cs2), with the real comparator,
        Cd2, Cr and CMFB as loads, timed from phi2. Pair biased in weak inversion at 130 uA
        a side.
-     - ``settle`` at every corner: tt 3.26, ss_cold 4.67, ss_hot 3.42, ff_cold 3.00, ff_hot 4.10 ns.
+     - ``settle`` at every corner: tt 3.96, ss_cold 2.97, ss_hot 3.92, ff_cold 3.68, ff_hot 5.20 ns.
    * - R2
      - Stack headroom at ss_hot with a fixed vcmi: part of the stack in triode, gain fails.
      - high
      - Stack near weak inversion. A replica input device over an rppd sets the tail drain
-       near 0.2 V, so vcmi follows Vgs of the pair.
-     - ``ota_gain`` at every corner: tt 71.5, ss_cold 68.5, ss_hot 60.1, ff_cold 76.7, ff_hot 68.3 dB. ss_hot is missed and pending (see R12 and R18).
+       near 0.2 V, so vcmi follows Vgs of the pair. The revised stack runs at a lower current
+       density (tail 240/0.5, cascodes 40/0.13 and 80/0.13, loads 120/0.3 um), and the tail
+       and boost mirrors copy ibias at matched drain voltages (R12).
+     - ``ota_gain`` at every corner: tt 72.8, ss_cold 71.2, ss_hot 66.6, ff_cold 76.7, ff_hot 68.8 dB, all met. At ff, 100 C, 1.08 V the crossing gives 64.0 dB (``doc/crossings.md``, pending).
    * - R3
      - Phase-2 feedthrough kick on x1: 0.9 V on Cs1 pushes the outputs out of the
        0.5 to 0.7 V swing without load on x1.
      - medium
      - CL1 = 1.0 pF of MIM a side on x1.
      - ``mod_dc`` prints the highest and lowest x1 level (``x1_high_v``, ``x1_low_v``):
-       tt 0.507 to 0.701, ss_cold 0.509 to 0.683, ss_hot 0.513 to 0.692, ff_cold 0.516 to 0.695, ff_hot 0.513 to 0.704 V.
+       tt 0.527 to 0.719, ss_cold 0.531 to 0.706, ss_hot 0.522 to 0.711, ff_cold 0.540 to 0.718, ff_hot 0.547 to 0.725 V.
    * - R4
      - An SC CMFB leaves cmc without a DC path, so DC, AC and noise benches cannot find
        the operating point or rail the output.
@@ -48,13 +52,15 @@ empty HOME (2026-12-25). They are schematic figures.
        sets cmc; the summing nodes take DC through 1 GH.
      - ``ota_dc`` prints the output points it reached and their common mode. The clocked
        ``mod_dc`` run prints the mean output common-mode error of both integrators
-       (``x1_cm_error_v``, ``x2_cm_error_v``): x1 tt +5.3, ss_cold -3.2, ss_hot +3.2, ff_cold +7.8, ff_hot +10.1 mV; x2 tt +11.8, ss_cold +2.9, ss_hot +9.2, ff_cold +16.1, ff_hot +19.3 mV.
+       (``x1_cm_error_v``, ``x2_cm_error_v``): x1 tt +24, ss_cold +23, ss_hot +18, ff_cold +31, ff_hot +38 mV; x2 tt +31, ss_cold +29, ss_hot +25, ff_cold +38, ff_hot +48 mV.
+       These are larger than the first build's (at most +19 mV), because the CMFB's reference
+       vbref is now sunk by a tail unit, which lifts the output common mode with the supply.
    * - R5
      - Phase margin checked only in phase 2 misses the hold phases.
      - medium
      - ``ota_ac`` measures the loop in all four networks (both phases of both integrators)
        with next-stage loads and switches; ``loops`` measures the CMFB loop in both phases.
-     - ``ota_pm``: tt 78.0, ss_cold 78.5, ss_hot 79.2, ff_cold 77.7, ff_hot 79.0 deg. ``cmfb_pm``: tt 94.9, ss_cold 93.8, ss_hot 94.1, ff_cold 96.0, ff_hot 97.3 deg.
+     - ``ota_pm``: tt 82.8, ss_cold 81.9, ss_hot 83.2, ff_cold 83.0, ff_hot 83.4 deg. ``cmfb_pm``: tt 100.1, ss_cold 92.2, ss_hot 99.5, ff_cold 101.0, ff_hot 106.7 deg.
    * - R6
      - A slipped limit cycle alone moves a 256-bit mean by up to 0.012 FS, so model and
        transistors can differ by 0.023 FS with no model error.
@@ -72,7 +78,7 @@ empty HOME (2026-12-25). They are schematic figures.
      - Reset puts each summing node on vcmi, each output on vcmo and the CMFB control node
        on vbref, which clears the state and leaves each Cf with its common-mode charge.
      - ``mod_dc`` prints the summing-node common mode less vcmi 16 cycles after release
-       (``sum_cm_release_v``): tt -10.3, ss_cold -12.3, ss_hot -10.6, ff_cold -10.9, ff_hot -10.6 mV.
+       (``sum_cm_release_v``): tt -9.8, ss_cold -10.4, ss_hot -9.7, ff_cold -9.8, ff_hot -7.6 mV.
    * - R9
      - The trim row could read the monitor copy (imon) instead of the OTA currents, so a
        sample with iota1 8 % below imon would pass.
@@ -87,23 +93,26 @@ empty HOME (2026-12-25). They are schematic figures.
      - Every switch at mid-rail is a single NMOS on a bootstrapped gate (``bootgate``), lifted
        about 0.9 V above its node from a boost level below the supply (``boostref``). See R19
        to R22.
-     - ``settle`` and ``mod_mean`` at every corner: tt 3.26, ss_cold 4.67, ss_hot 3.42, ff_cold 3.00, ff_hot 4.10 ns; ``mod_mean`` tt 0.0078, ss_cold 0.0000, ss_hot 0.0078, ff_cold 0.0078, ff_hot 0.0078 FS.
+     - ``settle`` and ``mod_mean`` at every corner: settle as in R1; ``mod_mean`` tt 0.0078, ss_cold 0.0000, ss_hot 0.0078, ff_cold 0.0078, ff_hot 0.0000 FS.
    * - R11
      - The common-mode loop has 12.1 and 9.0 dB at tt and -1.3 dB in phase 1 at ff_hot, because
        the input pair and the tail, near triode, carry the output common mode back through Cf.
      - high
-     - Not fixed in this version. ``loops`` prints the low-frequency loop gain in both phases
-       (``cmfb_lf_gain_db_phase2``, ``cmfb_lf_gain_db_phase1``) beside ``cmfb_pm``. The
-       attempt in ``doc/notes/ota-headroom-attempts.md`` (1 um tail, wider stack) gave less, not
-       more: 9.3 and 6.0 dB at tt, 3.6 and -4.4 dB at ff_hot.
-     - ``loops`` at every corner: phase 2 tt 12.0, ss_cold 17.8, ss_hot 14.3, ff_cold 6.6, ff_hot 4.5 dB; phase 1 tt 8.9, ss_cold 15.0, ss_hot 12.0, ff_cold 2.8, ff_hot -2.1 dB. Still negative in phase 1 at ff_hot.
+     - The tail's gate comes from a unit diode under a replica input pair gated by inp and inn,
+       so the diode's drain moves with the tail node and the tail's own output conductance is
+       matched out. With an ideal tail the loop had 37 dB at tt, which showed the tail as the
+       cause. ``loops`` prints the low-frequency loop gain in both phases
+       (``cmfb_lf_gain_db_phase2``, ``cmfb_lf_gain_db_phase1``) beside ``cmfb_pm``.
+     - ``loops`` at every corner: phase 2 tt 29.6, ss_cold 41.4, ss_hot 29.4, ff_cold 28.1, ff_hot 10.4 dB; phase 1 tt 25.8, ss_cold 38.6, ss_hot 26.6, ff_cold 22.0, ff_hot 0.4 dB. The ff_hot figures are read at 100 Hz, where leakage at 100 C pulls them down; between 1 kHz and 1 MHz the same schematic run gives 18 to 20 and 15 to 17 dB.
    * - R12
      - The input pair sits below Vdsat at every corner, because the references come from
        rppd drops fed by mirrors at unequal Vds.
      - medium
-     - Not fixed in this version. ``ota_dc`` prints each stack device's Vds - Vdsat from node
+     - The tail copies a diode held at the tail's own Vds (R11), the bp mirror is cascoded so
+       that it copies ibias at the unit diode's Vds, and the references follow the resized
+       stack's finger width. ``ota_dc`` prints each stack device's Vds - Vdsat from node
        voltages and bench copies of the devices, so no probe enters the core.
-     - ``ota_dc`` at every corner, pair margin: tt -12, ss_cold +11, ss_hot -27, ff_cold -4, ff_hot -44 mV.
+     - ``ota_dc`` at every corner, pair margin: tt +22.5, ss_cold +50.6, ss_hot +13.8, ff_cold +25.1, ff_hot -12.6 mV. Still below Vdsat at ff_hot (pending, ``ota_stack_shares``).
    * - R13
      - The settle figure was taken before the output had settled, and the steps were not
        0.25 V.
@@ -112,13 +121,13 @@ empty HOME (2026-12-25). They are schematic figures.
        against the held level, refuses a level still moving, reads the level before the step
        ahead of the comparator's precharge kick, and prints the step's error; a project row
        holds it within 1 %. The extractor test has a slow-tail case.
-     - ``settle_step`` at every corner: tt 0.24, ss_cold 0.28, ss_hot 0.37, ff_cold 0.19, ff_hot 0.24 %. ``tests/test_settle.py``.
+     - ``settle_step`` at every corner: tt 0.30, ss_cold 0.32, ss_hot 0.35, ff_cold 0.28, ff_hot 0.31 %. ``tests/test_settle.py``.
    * - R14
      - boost_n's margin is thinnest at ff_cold (46.3 deg against 45).
      - low
-     - Not fixed in this version; the faster boosters of the recorded attempt gave 49.2 deg
-       there but cost power.
-     - ``boost_n_pm``: tt 50.2, ss_cold 52.6, ss_hot 57.0, ff_cold 46.3, ff_hot 51.4 deg.
+     - The revised stack's NMOS cascodes (40/0.13 um instead of 20/0.13 um) load boost_n's
+       output twice as much, which lowers its dominant pole; boost_n itself is unchanged.
+     - ``boost_n_pm``: tt 59.8, ss_cold 60.9, ss_hot 62.8, ff_cold 57.9, ff_hot 61.0 deg.
    * - R15
      - bit dips from 1.32 to 1.10 V for 0.2 ns at each rising edge of phi1 at ff_hot.
      - low
@@ -127,7 +136,7 @@ empty HOME (2026-12-25). They are schematic figures.
        0 still rises to about 0.13 V at tt, and at tt one counted cycle decides twice within
        0.7 ns after phi1 rises (``doc/notes/bit-output-dips.md``); a retimed bit is left to the
        control logic.
-     - ``mod_dc``: lowest held high level tt 1.194, ss_cold 1.074, ss_hot 1.075, ff_cold 1.314, ff_hot 1.316 V; highest held low level tt 0.010, ss_cold 0.008, ss_hot 0.008, ff_cold 0.012, ff_hot 0.012 V.
+     - ``mod_dc``: lowest held high level tt 1.194, ss_cold 1.074, ss_hot 1.075, ff_cold 1.314, ff_hot 1.316 V; highest held low level tt 0.010, ss_cold 0.008, ss_hot 0.008, ff_cold 0.012, ff_hot 0.013 V.
    * - R16
      - Documented figures came from an earlier version than the netlists.
      - low
@@ -140,14 +149,17 @@ empty HOME (2026-12-25). They are schematic figures.
      - high
      - Clock driver of 84 MOS instead of 148, and a time-out for every bench of at least three
        times its wall time with the cores shared (``mod_dc`` 60 minutes).
-     - CI time in the README: 1444.45 s wall, 10199.34 s user, 37.40 s sys.
+     - CI time in the README: 1368 s wall, 10519 s user, 39 s sys (176 CPU-minutes).
    * - R18
      - A fixed 50 mV saturation margin does not fit at ss_hot; the slack must be shared.
      - high
      - ``ota_dc`` holds each device to its own share (tail 20, pair 15, NMOS cascode 10, PMOS
        cascode 15, load 30 mV) and prints the smallest margin less its share
-       (``stack_margin_v``). The first build's OTA misses them; see the attempt note.
-     - ``ota_dc``: tt -27, ss_cold -39, ss_hot -96, ff_cold -19, ff_hot -59 mV.
+       (``stack_margin_v``). The revised stack meets them at ss_cold and ff_cold only; the
+       tail misses its share at tt, ss_hot and ff_hot, and the pair at ff_hot, because the rppd
+       drops that still set refn and the vcmi replica move about 20 % more at ss_hot than at
+       ff_hot (``doc/notes/ota-headroom-attempts.md``).
+     - ``ota_dc``: tt -1.3, ss_cold +20.0, ss_hot -15.8, ff_cold +6.5, ff_hot -31.7 mV (pending, ``ota_stack_shares``).
    * - R19
      - A bootstrapped reset or cmc switch never turns on in reset, and the 0.3/0.6 um cmc switch
        is 45 to 135 ns at ss_cold.
@@ -161,8 +173,9 @@ empty HOME (2026-12-25). They are schematic figures.
        build's, with the bootstraps in.
      - high
      - See R17. The bootstraps add 52 MOS net, which takes back what the clock driver saved.
-     - Side by side on one machine: 1.06 of the first build's CPU time with the switches in
-       (``doc/notes/modulator-run-time-ratio.md``), so the 0.4 budget is missed.
+     - Side by side on one machine: 1.06, then 1.11 of the first build's CPU time with the
+       switches in (two attempts in ``doc/notes/modulator-run-time-ratio.md``), so the 0.4
+       budget is missed and pending. CI itself took 22.8 minutes and 176 CPU-minutes.
    * - R21
      - Gates boosted by the full supply exceed 1.32 V at ff_cold.
      - medium
@@ -170,14 +183,31 @@ empty HOME (2026-12-25). They are schematic figures.
        drivers' pull-downs are cascoded from it. The ``switch_stress`` row (our own, because
        signoff does not check device voltages) holds the largest Vgs, Vgd or Vds of every device
        on a boosted node to 1.32 V, from power-up through reset release.
-     - ``switch_stress`` at every corner: tt 1.187, ss_cold 1.236, ss_hot 1.161, ff_cold 1.192, ff_hot 1.066 V.
+     - ``switch_stress`` at every corner: tt 1.176, ss_cold 1.220, ss_hot 1.143, ff_cold 1.194, ff_hot 1.059 V.
    * - R22
      - A shared boost on vcmi drains the vcmi replica.
      - medium
      - The shared drivers' bottom plates stand on a buffered copy of vcmi with 50 uA of its
        own, inside ``boostref``.
      - ``mod_dc`` prints the summing-node common mode less vcmi while converting
-       (``sum_cm_error_v``): tt +3.4, ss_cold +2.9, ss_hot +2.2, ff_cold +3.9, ff_hot +2.3 mV.
+       (``sum_cm_error_v``): tt +1.7, ss_cold +1.0, ss_hot +0.8, ff_cold +2.0, ff_hot +1.2 mV.
+   * - R23
+     - The first drawing of the OTA core took the extracted settle step at tt to 9.65 ns: every
+       booster node ran to an edge spine and back and carried 27 to 36 fF, against a few fF
+       of device capacitance.
+     - high
+     - The core is drawn in bands, each booster beside the cascodes it drives with its nodes
+       in its own channel, and only supplies and bias lines on the spines
+       (``doc/notes/ota-core-wiring-parasitics.md``). Booster nodes now carry 4 to 9 fF.
+     - ``settle`` on the extracted core at every corner (R1).
+   * - R24
+     - Magic extracts every finger as a device, 264 MOS per core against 85 in the schematic,
+       which made a ``mod_dc`` run take 16.5 minutes against 8.6 on the schematic.
+     - high
+     - ``make extract`` merges the parallel fingers of Magic's netlist into multi-finger
+       devices and keeps every capacitor; both configurations simulate the merged copy
+       (``doc/notes/extracted-fingers-run-time.md``).
+     - Side by side at tt: 8.7 minutes against 8.1 on the schematic. ``tests/test_merge_fingers.py``.
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the

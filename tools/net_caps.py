@@ -49,7 +49,7 @@ def net_caps(path: Path) -> dict[str, float]:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", type=Path, nargs="?", default=ROOT / "build/extracted/ota_core.spice")
+    parser.add_argument("netlist", type=Path, nargs="?", default=ROOT / "build/magic/ota_core.spice")
     parser.add_argument("--top", type=int, default=40, help="nets to print")
     parser.add_argument("--supplies", action="store_true", help="print vdd, vss and 0 as well")
     parser.add_argument("--nets", nargs="*", help="print these nets, in this order")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, from the raw files of `signoff sim` runs (schematic)."""
+"""Plots for the datasheet, from the raw files of `signoff sim` runs."""
 
 from __future__ import annotations
 
@@ -46,7 +46,9 @@ def settle_plot(corner, out):
     axis.set_ylim(-3, 3)
     axis.set_xlabel("time from phi2 (ns)")
     axis.set_ylabel("error against held level (%)")
-    axis.set_title(f"Second integrator, 0.25 V steps, {corner}, schematic (settle bench)")
+    cells = (ROOT / SETTLE_RUN.format(corner=corner)).with_name("cells.spice")
+    source = "OTA core extracted" if "extracted by" in cells.read_text(errors="replace") else "schematic"
+    axis.set_title(f"Second integrator, 0.25 V steps, {corner}, {source} (settle bench)")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()

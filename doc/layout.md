@@ -100,7 +100,11 @@ booster's lists.
 
 Each piece is a separate PCell. Magic extracts one device per finger, and netgen merges the
 parallel ones, so for example the four load pieces of one side match the schematic's xld1
-(w = 120 um, ng = 24).
+(w = 120 um, ng = 24). The benches simulate the same merge: `make extract` writes Magic's
+netlist to build/magic/ota_core.spice and `tools/merge_fingers.py` joins its parallel fingers
+into build/extracted/ota_core_merged.spice, with every extracted capacitor kept, which both
+configurations name as the core's extraction. A per-finger netlist made every whole-modulator
+run about twice as slow (doc/notes/extracted-fingers-run-time.md).
 
 ## Kit rules and sign-off
 
@@ -138,8 +142,7 @@ matched, and the planted fault (pair gates in plain alternation) was caught by L
 The limit is 66 dB.
 
 `tools/net_caps.py` lists the parasitic capacitance of each net in an extraction, largest
-first (by default build/extracted/ota_core.spice, which `signoff extract signoff/ota_core.toml
-ota_core` writes in seconds). The booster nodes carry 4 to 9 fF each, gn 16 fF, gp 16 to
+first (by default build/magic/ota_core.spice, which `make extract` writes in seconds). The booster nodes carry 4 to 9 fF each, gn 16 fF, gp 16 to
 22 fF, xn and xp 32 to 49 fF, the inputs 26 to 34 fF and the CMFB plates 15 fF. doc/notes/ota-core-wiring-parasitics.md
 has the comparison with the first drawing and the settle figures.
 
