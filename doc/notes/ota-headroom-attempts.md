@@ -1,9 +1,9 @@
 # OTA gain at ss_hot: attempts so far
 
-The OTA core in cells/ota.spice still sets its local references with rppd drops fed from
-0.5 um mirrors. At ss_hot the PMOS cascode at the high output sits 81 mV below Vdsat and
-`ota_dc` gives 60.1 dB against the specification's 66 dB (schematic). The other corners pass
-(68.3 to 76.7 dB). This note keeps the attempts that did not reach the design, so that the next
+The first build's OTA core set its local references with rppd drops fed from
+0.5 um mirrors. At ss_hot the PMOS cascode at the high output sat 81 mV below Vdsat and
+`ota_dc` gave 60.1 dB against the specification's 66 dB (schematic). The other corners passed
+(68.3 to 76.7 dB). This note keeps the attempts at the gain and the headroom shares, so that the next
 one starts from their figures.
 
 ## Attempt 1: references at the stack's density, stack resized
@@ -174,3 +174,16 @@ the boosters' own output resistance halves with their current. The boosters need
 together with more gain (a cascoded mirror, or longer devices at the same current) before the drawn
 core can meet 5.5 ns. That step, the stack shares at ff_hot and the offset runs are still open, so
 this attempt does not reach the design either.
+
+### Outcome on the drawn core
+
+The compact drawing of the core (doc/notes/ota-core-wiring-parasitics.md) cut the booster nodes
+to 4 to 9 fF, so the boosters did not need the change above. This version, with the second
+step's bias, is the design: in the clean-clone CI run of commit 7dfc684, with the core simulated
+from its extraction, ota_gain is 72.8, 71.2, 66.6, 76.7 and 68.8 dB (tt, ss_cold, ss_hot,
+ff_cold, ff_hot), settle 2.97 to 5.20 ns, ota_pm at least 81.9 deg, power 1.40 mW at tt and
+ota_offset -4.8 to +1.1 mV over 20 seeds at tt and ss_hot, all met. The stack shares are still
+missed at tt, ss_hot and ff_hot (stack_margin_v -1.3, -15.8 and -31.7 mV), and the gain at the
+ff, 100 C, 1.08 V crossing is 64.0 dB (doc/crossings.md). Both stay on the pending list for a
+third attempt, which should replace the rppd drops of refn and the vcmi replica with references
+that track Vdsat at both hot corners.
