@@ -88,6 +88,10 @@ xload1 iota1 iota1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xload2 iota2 iota2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtester imon 0 0.5
 
+* starting guesses, as in ota_ac
+.nodeset v(o2p)=0.6 v(o2n)=0.6 v(s2p)=0.63 v(s2n)=0.63 v(gn12)=0.87 v(gn22)=0.87 v(gp12)=0.44 v(gp22)=0.44 v(xn12)=0.33 v(xn22)=0.33 v(xp12)=0.93 v(xp22)=0.93 v(c2g)=0.71
+.nodeset v(o1p)=0.6 v(o1n)=0.6 v(s1p)=0.63 v(s1n)=0.63 v(gn11)=0.87 v(gn21)=0.87 v(gp11)=0.44 v(gp21)=0.44 v(xn11)=0.33 v(xn21)=0.33 v(xp11)=0.93 v(xp21)=0.93 v(c1g)=0.71
+
 .control
 set num_threads=1
 let margin = vector(8)
