@@ -65,6 +65,11 @@ def test_missing_parameter_fails():
         merge(["X0 a g b vss sg13_lv_nmos w=5u l=0.5u"])
 
 
+def test_parameter_without_value_fails():
+    with pytest.raises(NetlistError):
+        merge([finger("X0", "a", "g", "b") + " pre_layout"])
+
+
 def test_multi_finger_input_fails():
     with pytest.raises(NetlistError):
         merge([finger("X0", "a", "g", "b") + " ng=2"])

@@ -25,7 +25,10 @@ def number(text: str) -> float:
 
 
 def parameters(text: str) -> dict[str, str]:
-    pairs = dict(item.split("=", 1) for item in text.split())
+    items = text.split()
+    if not all("=" in item for item in items):
+        raise NetlistError(f"a device parameter is not key=value: {text}")
+    pairs = dict(item.split("=", 1) for item in items)
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in pairs:
             raise NetlistError(f"a device has no {key}: {text}")
