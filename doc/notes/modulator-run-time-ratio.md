@@ -255,3 +255,139 @@ are a clock driver whose delay stages overlap, so that one set of points serves 
 edges, and bootstrapped gates with fewer internal nodes that switch in sequence. Both change
 blocks that `stress` and `settle` judge at every corner, and each must be shown at all 15
 `mod_dc` runs.
+
+## Third attempt at the budget
+
+The third attempt went after the clock edge chain, which is the clock driver's delay stages and the
+bootstrapped gates' internal nodes. Before redesigning either block we measured how much each could
+be worth at best, by replacing it with ideal sources that keep its output timing. That bound is 0.52
+of the first build's run with both blocks ideal and free, so no redesign of the edge chain can meet
+the 0.4 budget. The real driver changes we tried cut the cost by 4 % at most, which is less than
+side-by-side pairs scatter, and each shortened the non-overlap gap or the advance, so none was put
+into cells/. The design and the `mod_dc` deck are the same as in the second attempt, apart from the
+OTA that changed in between.
+
+### How much the edge chain can save
+
+The runs below are our own 24-cycle decks (375 ns) at tt and vin_fs = 0, schematic, with the points
+counted over cycles 8 to 23 as in the second attempt. The stand-ins are:
+
+- ideal clock driver: every output line is a behavioural source with tanh edges (88 ps from 10
+  to 90 %) at the 50 % crossing times of the real driver in the same run, dp and dn are p2 gated
+  by the bit, and nothing sets a breakpoint
+- ideal bootstrapped gates: each switch gate is (ref + 0.9 V) times ck / vdd, which is the level
+  the real gates reach
+
+Both stand-ins keep the integrators healthy. From 200 to 375 ns the x1 and x2 common modes stay
+within 5 mV of the real circuit's 0.607 and 0.619 V. CPU seconds are left out of this table because
+the runs were made in different batches. The cost is MOS times Newton iterations, which tracks the
+device load time to a few per cent here (3.8 to 4.0 us per MOS and iteration in every run, first
+build included).
+
+| variant | MOS | accepted | rejected | iterations | points a cycle | MOS times iterations |
+|---|---|---|---|---|---|---|
+| present design | 474 | 4,030 | 797 | 18,413 | 168 | 1.00 |
+| first build (0fd8edc) | 470 | 3,606 | 864 | 17,055 | 151 | 0.92 |
+| ideal bootstrapped gates | 410 | 4,049 | 974 | 19,038 | 169 | 0.89 |
+| ideal clock driver | 390 | 3,352 | 769 | 14,802 | 140 | 0.66 |
+| ideal clock driver and bootstrapped gates | 326 | 3,187 | 760 | 13,066 | 133 | 0.49 |
+| ideal clock driver, no advance | 390 | 3,147 | 715 | 13,627 | 132 | 0.61 |
+| ideal clock driver, 44 ps edges | 390 | 3,665 | 1,046 | 16,638 | 154 | 0.74 |
+
+The bootstrapped gates set none of the time points. With ideal gates the count is the same (169 a
+cycle against 168), and the run is cheaper only by their 64 MOS. The second attempt's count gave
+them 32 points a cycle because their nodes move at the same points as the clock lines that drive
+them, not because they hold the step. The clock driver's internal stages are worth about 28 points a
+cycle and a fifth of the iterations. Dropping the advance on top saves another 8 points, and edges
+twice as sharp cost 14 points, because the step follows both the number of separate edges and how
+sharp each one is.
+
+### Real clock driver changes
+
+Same 24-cycle deck at tt. The gap is measured as in the clock driver note (the later of a delayed
+line and its complement turning off, dp and dn included, to the earlier of the other phase's
+advanced pair turning on, at 50 %), but taken inside the modulator.
+
+| change | MOS | points a cycle | iterations | MOS times iterations | timing |
+|---|---|---|---|---|---|
+| none | 474 | 168 | 18,413 | 1.00 | gap 204 ps after phase 1 and 148 ps after phase 2, advance 140 ps |
+| delayed lines from the other branch's first delay node, second delay inverter removed | 466 | 164 | 17,913 | 0.96 | advance 69 ps, p1 falls 68 ps before p1b rises |
+| the same, and the advanced lines straight from the gating NAND and NOR | 458 | 166 | 18,599 | 0.98 | gap after phase 2 at ss_cold -48 ps |
+| select gates with the bit on the output-side device | 474 | 166 | 17,999 | 0.98 | gap after phase 2 131 ps (78 ps at ss_cold) |
+| bit inverters ideal | 470 | 166 | 18,191 | 0.98 | |
+| line drivers at half width (5.5/15 um) | 474 | 167 | 18,649 | 1.01 | |
+
+A real driver still needs an inverter for the complement, a gating gate and a line driver on every
+line, and each of those edges costs points of its own. Taking one of the four or five stages out of
+each delayed line saved 4 points a cycle, and taking out the advanced drivers as well saved nothing
+more while it closed the gap at ss_cold. The largest cut, 4 %, is below the 5 % by which the first
+two side-by-side pairs of the same design differed, and it halved the advance, which moves the
+sampling instant. We therefore left the driver as it is.
+
+Note that the present design's gap inside the modulator is below the 0.17 ns that the clock driver's
+own deck gives, probably because the advanced lines carry only the boosted gates' small clock inputs
+instead of that deck's 60 fF and rise early. At ss_cold we measured 116 ps after phase 1 and 90 ps
+after phase 2. The switches that share a node still stay about 0.35 ns apart there, since a boosted
+gate rises 0.3 ns after its advanced line, so this is no overlap. The driver changes above were
+judged against the present design measured the same way.
+
+### Side by side
+
+The first build's deck, the present one and the present one with the ideal clock driver and
+bootstrapped gates, all generated by `signoff sim` for tt and vin_fs = 0 (schematic) with `rusage
+all` after the transient, were started together on this machine, one ngspice each. The ideal run
+ended after 3.9 minutes, so the other two ran their last half under a lighter load, which flatters
+them against it.
+
+| | first build | present | ideal clock driver and gates |
+|---|---|---|---|
+| MOS | 470 | 474 | 326 |
+| accepted time points | 44,180 | 49,235 | 39,033 |
+| rejected time points | 10,771 | 9,973 | 9,627 |
+| Newton iterations | 210,325 | 226,297 | 160,877 |
+| device load time (s) | 395 | 434 | 209 |
+| CPU time (s) | 448 | 491 | 231 |
+| against the first build | 1.00 | 1.10 | 0.52 |
+
+The present design costs 1.10 of the first build, against 1.11 in the second attempt's pair. The
+figures of these runs, from the deck's own measurements and `benches/mod_dc_post.py`:
+
+| figure | first build | present | ideal clock driver and gates |
+|---|---|---|---|
+| mean_error_fs | 0 | 0 | 0 |
+| power_mw | 1.1184 | 1.3927 | 1.2275 |
+| x1 range (V) | 0.5417 to 0.6723 | 0.5355 to 0.6716 | 0.5378 to 0.6785 |
+| x1 cm error (mV) | not printed | 7.46 | 11.66 |
+| x2 cm error (mV) | not printed | 15.07 | 16.76 |
+| lowest bit high (V) | 1.1424 | 1.1937 | 1.1935 |
+| highest bit low (V) | 0.0275 | 0.0096 | 0.0097 |
+
+The present figures differ from the second attempt's table at tt (1.3751 mW, 5.29 and 11.74 mV)
+because the OTA core was revised since then. The ideal run's power and common-mode errors are not
+design figures, because the stand-ins draw no supply current and hold the switch gates at a fixed
+boost instead of the real one.
+
+### Why 0.4 is out of reach
+
+CPU time follows MOS times Newton iterations. The first build's run takes 470 times 210,325, or 98.9
+million, and the budget of 0.4 allows 39.5 million. The present run takes 107.3 million, and with
+the clock driver and the bootstrapped gates ideal and free it still takes 52.4 million. At that
+run's 160,877 iterations the budget would allow 246 MOS, while the blocks left in the ideal run hold
+326:
+
+| block | MOS |
+|---|---|
+| OTA cores, two | 168 |
+| switches of both capacitor networks | 68 |
+| bias generator | 51 |
+| comparator | 23 |
+| boost references, two | 16 |
+| total | 326 |
+
+Seen from the other side, the present 474 MOS would have to run at 83,000 iterations, 0.37 of
+today's. At the present 3.8 iterations a point that is 75 attempted points a cycle over the 292
+cycles, against 203 today and 167 in the ideal run. The 0.5 ns step limit alone takes 31 points a
+cycle. Of the ideal run's 133 accepted points a cycle, about 100 fall at the edges, where the
+switches, the capacitor networks and the OTA cores respond to every clock line whatever drives it.
+The budget would need a much smaller netlist in `mod_dc`, and no clock or switch design within this
+modulator reaches it. We leave the row pending as out of reach.
