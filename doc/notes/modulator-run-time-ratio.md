@@ -326,10 +326,11 @@ sampling instant. We therefore left the driver as it is.
 
 Note that the present design's gap inside the modulator is below the 0.17 ns that the clock driver's
 own deck gives, probably because the advanced lines carry only the boosted gates' small clock inputs
-instead of that deck's 60 fF and rise early. At ss_cold we measured 116 ps after phase 1 and 90 ps
-after phase 2. The switches that share a node still stay about 0.35 ns apart there, since a boosted
-gate rises 0.3 ns after its advanced line, so this is no overlap. The driver changes above were
-judged against the present design measured the same way.
+instead of that deck's 60 fF and rise early. We measured 116 ps after phase 1 and 90 ps after phase
+2 at ss_cold, 117 and 91 ps at ss_hot, and 220 ps or more at the fast corners. At ss_cold the
+switches that share a node still stay about 0.35 ns apart, since a boosted gate rises 0.3 ns after
+its advanced line, so this is no overlap. The driver changes above were judged against the present
+design measured the same way.
 
 ### Side by side
 
