@@ -304,9 +304,9 @@ sharp each one is.
 
 ### Real clock driver changes
 
-Same 24-cycle deck at tt. The gap is measured as in the clock driver note (the later of a delayed
-line and its complement turning off, dp and dn included, to the earlier of the other phase's
-advanced pair turning on, at 50 %), but taken inside the modulator.
+These runs use the same 24-cycle deck at tt. The gap is measured as in the clock driver note (the
+later of a delayed line and its complement turning off, dp and dn included, to the earlier of the
+other phase's advanced pair turning on, at 50 %), but taken inside the modulator.
 
 | change | MOS | points a cycle | iterations | MOS times iterations | timing |
 |---|---|---|---|---|---|
