@@ -88,87 +88,115 @@ xload1 iota1 iota1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xload2 iota2 iota2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vtester imon 0 0.5
 
-* starting guesses, as in ota_ac
-.nodeset v(o2p)=0.6 v(o2n)=0.6 v(s2p)=0.63 v(s2n)=0.63 v(gn12)=0.87 v(gn22)=0.87 v(gp12)=0.44 v(gp22)=0.44 v(xn12)=0.33 v(xn22)=0.33 v(xp12)=0.93 v(xp22)=0.93 v(c2g)=0.71
-.nodeset v(o1p)=0.6 v(o1n)=0.6 v(s1p)=0.63 v(s1n)=0.63 v(gn11)=0.87 v(gn21)=0.87 v(gp11)=0.44 v(gp21)=0.44 v(xn11)=0.33 v(xn21)=0.33 v(xp11)=0.93 v(xp21)=0.93 v(c1g)=0.71
+* starting guesses as in ota_ac, and for the bias generator, whose zero-current state otherwise
+* sends the whole deck to a transient operating point at ff, 100 C, 1.08 V
+.nodeset v(o2p)=0.61 v(o2n)=0.61 v(s2p)=0.55 v(s2n)=0.55
++ v(gn12)=0.78 v(gn22)=0.78 v(xn12)=0.29 v(xn22)=0.29 v(gp12)={vdd-0.64} v(gp22)={vdd-0.64}
++ v(xp12)={vdd-0.2} v(xp22)={vdd-0.2} v(c2g)={vdd-0.44}
+.nodeset v(o1p)=0.61 v(o1n)=0.61 v(s1p)=0.55 v(s1n)=0.55
++ v(gn11)=0.78 v(gn21)=0.78 v(xn11)=0.29 v(xn21)=0.29 v(gp11)={vdd-0.64} v(gp21)={vdd-0.64}
++ v(xp11)={vdd-0.2} v(xp21)={vdd-0.2} v(c1g)={vdd-0.44}
+.nodeset v(vres)=0.6 v(pgate)={vdd-0.41} v(vbn)=0.28
 
 .control
 set num_threads=1
 let margin = vector(8)
 let lowgain = vector(8)
 let k = 1
-while k <= 7
-  if k = 1
-    set driving = gn12d
-    set driven = gn12
-    set probe = vbn2
+
+* operating point check: a copy off its operating point gives no margins
+op
+let settled = 1
+foreach copy 1 2
+  let outcm = (v(o{$copy}p) + v(o{$copy}n))/2 - v(vcm)
+  let outdiff = v(o{$copy}p) - v(o{$copy}n)
+  let tailv = v(tail{$copy})
+  echo "copy $copy operating point: output cm $&outcm V from vcm, differential $&outdiff V, tail $&tailv V"
+  if abs(outcm) > 0.06 | abs(outdiff) > 0.005 | tailv < 0.08
+    let settled = 0
   end
-  if k = 2
-    set driving = gp12d
-    set driven = gp12
-    set probe = vbp2
-  end
-  if k = 3
-    set driving = c2d
-    set driven = c2g
-    set probe = vcc2
-  end
-  if k = 4
-    set driving = gn11d
-    set driven = gn11
-    set probe = vbn1
-  end
-  if k = 5
-    set driving = gp11d
-    set driven = gp11
-    set probe = vbp1
-  end
-  if k = 6
-    set driving = c1d
-    set driven = c1g
-    set probe = vcc1
-  end
-  if k = 7
-    set driving = drive
-    set driven = pgate
-    set probe = vbb
-  end
-  alterparam loop = $&k
-  alterparam inject = 1
-  reset
-  ac dec 20 100 10g
-  set voltage_plot = $curplot
-  alterparam inject = 0
-  reset
-  ac dec 20 100 10g
-  let tv = -{$voltage_plot}.v($driving) / {$voltage_plot}.v($driven)
-  let ib = -i($probe)
-  let ti = -(ib - 1) / ib
-  let gain = (tv*ti - 1) / (tv + ti + 2)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  let crossing = 0
-  let pm = -999
-  meas ac crossing when gain_db=0 fall=1
-  meas ac phase_at find phase when gain_db=0 fall=1
-  let pm = 180 + phase_at
-  let low = gain_db[0]
-  echo "loop $&k ($probe): gain at 100 Hz $&low dB, crossover $&crossing Hz, phase margin $&pm deg"
-  let const.margin[$&k] = pm
-  let const.lowgain[$&k] = low
-  let k = k + 1
 end
-let n = min(const.margin[1], const.margin[4])
-let p = min(const.margin[2], const.margin[5])
-let c = min(const.margin[3], const.margin[6])
-let b = const.margin[7]
-echo "boost_n_pm_deg = $&n"
-echo "boost_p_pm_deg = $&p"
-echo "cmfb_pm_deg = $&c"
-let c2 = const.lowgain[3]
-let c1 = const.lowgain[6]
-echo "cmfb_lf_gain_db_phase2 = $&c2"
-echo "cmfb_lf_gain_db_phase1 = $&c1"
-echo "bias_pm_deg = $&b"
+let regulation = v(vres) - v(vbg)
+echo "bias generator operating point: vres $&regulation V from vbg"
+if abs(regulation) > 0.03
+  let settled = 0
+end
+if settled = 0
+  echo "operating point not settled, no margins given"
+else
+  while k <= 7
+    if k = 1
+      set driving = gn12d
+      set driven = gn12
+      set probe = vbn2
+    end
+    if k = 2
+      set driving = gp12d
+      set driven = gp12
+      set probe = vbp2
+    end
+    if k = 3
+      set driving = c2d
+      set driven = c2g
+      set probe = vcc2
+    end
+    if k = 4
+      set driving = gn11d
+      set driven = gn11
+      set probe = vbn1
+    end
+    if k = 5
+      set driving = gp11d
+      set driven = gp11
+      set probe = vbp1
+    end
+    if k = 6
+      set driving = c1d
+      set driven = c1g
+      set probe = vcc1
+    end
+    if k = 7
+      set driving = drive
+      set driven = pgate
+      set probe = vbb
+    end
+    alterparam loop = $&k
+    alterparam inject = 1
+    reset
+    ac dec 20 100 10g
+    set voltage_plot = $curplot
+    alterparam inject = 0
+    reset
+    ac dec 20 100 10g
+    let tv = -{$voltage_plot}.v($driving) / {$voltage_plot}.v($driven)
+    let ib = -i($probe)
+    let ti = -(ib - 1) / ib
+    let gain = (tv*ti - 1) / (tv + ti + 2)
+    let gain_db = db(gain)
+    let phase = 180/pi*cph(gain)
+    let crossing = 0
+    let pm = -999
+    meas ac crossing when gain_db=0 fall=1
+    meas ac phase_at find phase when gain_db=0 fall=1
+    let pm = 180 + phase_at
+    let low = gain_db[0]
+    echo "loop $&k ($probe): gain at 100 Hz $&low dB, crossover $&crossing Hz, phase margin $&pm deg"
+    let const.margin[$&k] = pm
+    let const.lowgain[$&k] = low
+    let k = k + 1
+  end
+  let n = min(const.margin[1], const.margin[4])
+  let p = min(const.margin[2], const.margin[5])
+  let c = min(const.margin[3], const.margin[6])
+  let b = const.margin[7]
+  echo "boost_n_pm_deg = $&n"
+  echo "boost_p_pm_deg = $&p"
+  echo "cmfb_pm_deg = $&c"
+  let c2 = const.lowgain[3]
+  let c1 = const.lowgain[6]
+  echo "cmfb_lf_gain_db_phase2 = $&c2"
+  echo "cmfb_lf_gain_db_phase1 = $&c1"
+  echo "bias_pm_deg = $&b"
+end
 .endc
 .end

@@ -107,38 +107,65 @@ ecmd xcored.cmc 0 vol='v(md) - v(vcm) + v(xcored.vbref)'
 lsd_p vcmid sumd_p 1G
 lsd_n vcmid sumd_n 1G
 
-* starting guesses, because the four cores together do not find their operating point unaided
-.nodeset v(oa_p)=0.6 v(oa_n)=0.6 v(suma_p)=0.63 v(suma_n)=0.63 v(xcorea.gn1)=0.87 v(xcorea.gn2)=0.87 v(xcorea.gp1)=0.44 v(xcorea.gp2)=0.44 v(xcorea.xn1)=0.33 v(xcorea.xn2)=0.33 v(xcorea.xp1)=0.93 v(xcorea.xp2)=0.93 v(xcorea.cmc)=0.71
-.nodeset v(ob_p)=0.6 v(ob_n)=0.6 v(sumb_p)=0.63 v(sumb_n)=0.63 v(xcoreb.gn1)=0.87 v(xcoreb.gn2)=0.87 v(xcoreb.gp1)=0.44 v(xcoreb.gp2)=0.44 v(xcoreb.xn1)=0.33 v(xcoreb.xn2)=0.33 v(xcoreb.xp1)=0.93 v(xcoreb.xp2)=0.93 v(xcoreb.cmc)=0.71
-.nodeset v(oc_p)=0.6 v(oc_n)=0.6 v(sumc_p)=0.63 v(sumc_n)=0.63 v(xcorec.gn1)=0.87 v(xcorec.gn2)=0.87 v(xcorec.gp1)=0.44 v(xcorec.gp2)=0.44 v(xcorec.xn1)=0.33 v(xcorec.xn2)=0.33 v(xcorec.xp1)=0.93 v(xcorec.xp2)=0.93 v(xcorec.cmc)=0.71
-.nodeset v(od_p)=0.6 v(od_n)=0.6 v(sumd_p)=0.63 v(sumd_n)=0.63 v(xcored.gn1)=0.87 v(xcored.gn2)=0.87 v(xcored.gp1)=0.44 v(xcored.gp2)=0.44 v(xcored.xn1)=0.33 v(xcored.xn2)=0.33 v(xcored.xp1)=0.93 v(xcored.xp2)=0.93 v(xcored.cmc)=0.71
+* Starting guesses near the tt operating point, with the PMOS side taken from vdd. The four cores
+* together miss their operating point at some corners without them, and ngspice then falls back to
+* a transient one that leaves each core in a different, unsettled state.
+.nodeset v(oa_p)=0.61 v(oa_n)=0.61 v(suma_p)=0.55 v(suma_n)=0.55
++ v(xcorea.gn1)=0.78 v(xcorea.gn2)=0.78 v(xcorea.xn1)=0.29 v(xcorea.xn2)=0.29 v(xcorea.gp1)={vdd-0.64} v(xcorea.gp2)={vdd-0.64}
++ v(xcorea.xp1)={vdd-0.2} v(xcorea.xp2)={vdd-0.2} v(xcorea.cmc)={vdd-0.44}
+.nodeset v(ob_p)=0.61 v(ob_n)=0.61 v(sumb_p)=0.55 v(sumb_n)=0.55
++ v(xcoreb.gn1)=0.78 v(xcoreb.gn2)=0.78 v(xcoreb.xn1)=0.29 v(xcoreb.xn2)=0.29 v(xcoreb.gp1)={vdd-0.64} v(xcoreb.gp2)={vdd-0.64}
++ v(xcoreb.xp1)={vdd-0.2} v(xcoreb.xp2)={vdd-0.2} v(xcoreb.cmc)={vdd-0.44}
+.nodeset v(oc_p)=0.61 v(oc_n)=0.61 v(sumc_p)=0.55 v(sumc_n)=0.55
++ v(xcorec.gn1)=0.78 v(xcorec.gn2)=0.78 v(xcorec.xn1)=0.29 v(xcorec.xn2)=0.29 v(xcorec.gp1)={vdd-0.64} v(xcorec.gp2)={vdd-0.64}
++ v(xcorec.xp1)={vdd-0.2} v(xcorec.xp2)={vdd-0.2} v(xcorec.cmc)={vdd-0.44}
+.nodeset v(od_p)=0.61 v(od_n)=0.61 v(sumd_p)=0.55 v(sumd_n)=0.55
++ v(xcored.gn1)=0.78 v(xcored.gn2)=0.78 v(xcored.xn1)=0.29 v(xcored.xn2)=0.29 v(xcored.gp1)={vdd-0.64} v(xcored.gp2)={vdd-0.64}
++ v(xcored.xp1)={vdd-0.2} v(xcored.xp2)={vdd-0.2} v(xcored.cmc)={vdd-0.44}
 
 .control
 set num_threads=1
 let lowest = 180
-alterparam inject=1
-reset
-ac dec 20 1k 10g
-alterparam inject=0
-reset
-ac dec 20 1k 10g
+
+* operating point check: a core off its operating point gives no margin
+op
+let settled = 1
 foreach net a b c d
-  let tv = -(ac1.v(o{$net}_p) - ac1.v(o{$net}_n)) / (ac1.v(y{$net}_p) - ac1.v(y{$net}_n))
-  let ib = -(i(vp{$net}_p) - i(vp{$net}_n))
-  let ti = -(ib - 2) / ib
-  let loop = (tv*ti - 1) / (tv + ti + 2)
-  let mag = db(loop)
-  let phase = 180/pi*cph(loop)
-  meas ac crossing when mag=0
-  meas ac margin find phase when mag=0
-  let pm = 180 + margin
-  let dc = mag[0]
-  echo "network $net: dc loop gain $&dc dB, crossover $&crossing Hz, phase margin $&pm deg"
-  if pm < const.lowest
-    let const.lowest = pm
+  let outcm = (v(o{$net}_p) + v(o{$net}_n))/2 - v(vcm)
+  let outdiff = v(o{$net}_p) - v(o{$net}_n)
+  let tailv = v(xcore{$net}.tail)
+  echo "network $net operating point: output cm $&outcm V from vcm, differential $&outdiff V, tail $&tailv V"
+  if abs(outcm) > 0.06 | abs(outdiff) > 0.005 | tailv < 0.08
+    let settled = 0
   end
 end
-let lowest = const.lowest
-echo "pm_deg = $&lowest"
+if settled = 0
+  echo "operating point not settled, no phase margin given"
+else
+  alterparam inject=1
+  reset
+  ac dec 20 1k 10g
+  alterparam inject=0
+  reset
+  ac dec 20 1k 10g
+  foreach net a b c d
+    let tv = -(ac1.v(o{$net}_p) - ac1.v(o{$net}_n)) / (ac1.v(y{$net}_p) - ac1.v(y{$net}_n))
+    let ib = -(i(vp{$net}_p) - i(vp{$net}_n))
+    let ti = -(ib - 2) / ib
+    let loop = (tv*ti - 1) / (tv + ti + 2)
+    let mag = db(loop)
+    let phase = 180/pi*cph(loop)
+    meas ac crossing when mag=0
+    meas ac margin find phase when mag=0
+    let pm = 180 + margin
+    let dc = mag[0]
+    echo "network $net: dc loop gain $&dc dB, crossover $&crossing Hz, phase margin $&pm deg"
+    if pm < const.lowest
+      let const.lowest = pm
+    end
+  end
+  let lowest = const.lowest
+  echo "pm_deg = $&lowest"
+end
 .endc
 .end
