@@ -23,8 +23,8 @@ xtp tm bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xtc tg bcp tm tm sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; cascode, so the feed sits near the unit diode's Vsd
 * The replica pair follows the real input common mode, so the diode's drain moves with the tail and
 * the tail's own output conductance is cancelled. Without it the tail undoes the CMFB through Cf.
-xtr1 tg inp td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one input finger each
-xtr2 tg inn td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xtr1 tg inp td vss sg13_lv_nmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u  ; narrower than an input finger, which balances the CM loop gain between ss_cold and ff_hot
+xtr2 tg inn td vss sg13_lv_nmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xtd td tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a 24th of the tail in the same 5 um fingers, because finger width moves the ratio
 
 * input common mode: replica input device over a resistor
