@@ -406,8 +406,8 @@ def build():
                 well(p(f"bp{i}_sa", 4500, 500, 1, f"fa{i}p", "bp", "vdd"), "vdd"),
                 well(p(f"bp{i}_sb", 4500, 500, 1, f"fb{i}p", "bp", "vdd"), "vdd"),
                 ntap(f"fa{i}p"),
-                well(p(f"bp{i}_ca", 4000, 130, 1, f"nc{i}p", "bcp", f"fa{i}p"), f"fa{i}p"),
-                well(p(f"bp{i}_cb", 4000, 130, 1, f"gp{i}", "bcp", f"fb{i}p"), f"fb{i}p"),
+                well(p(f"bp{i}_ca", 1500, 130, 1, f"nc{i}p", "bcp", f"fa{i}p"), f"fa{i}p"),
+                well(p(f"bp{i}_cb", 1500, 130, 1, f"gp{i}", "bcp", f"fb{i}p"), f"fb{i}p"),
                 ntap(f"fb{i}p")]
 
     def boost_p_nmos(i):
@@ -423,8 +423,8 @@ def build():
     # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
     def boost_n(i):
         return [ntap("vdd"),
-                well(p(f"bn{i}_ma", 8000, 1000, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_mb", 8000, 1000, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", 5000, 600, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", 5000, 600, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
                 well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
                 ptap(),
                 n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
@@ -466,9 +466,9 @@ def build():
 
     # tail halves with the vbref sink, the tail diode and its replica pair between them
     tail_half = lambda: n("tail", 5000, 500, 24, "tail", "tg", "vss")
-    tails = [ptap(), tail_half(), ptap(), n("tr1", 4000, 200, 1, "tg", "inp", "td"),
+    tails = [ptap(), tail_half(), ptap(), n("tr1", 3500, 200, 1, "tg", "inp", "td"),
              n("vn", 5000, 300, 2, "vbref", "tg", "vss"), n("td", 5000, 500, 2, "td", "tg", "vss"),
-             n("tr2", 4000, 200, 1, "tg", "inn", "td"), ptap(), tail_half(), ptap()]
+             n("tr2", 3500, 200, 1, "tg", "inn", "td"), ptap(), tail_half(), ptap()]
 
     # local references
     references_p = [ntap("vdd"),
@@ -478,7 +478,7 @@ def build():
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
                     well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
                     well(p("vr", 5000, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
-                    well(p("cpd", 2000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
+                    well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
                     well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
                     ntap("vdd"),
                     well(p("tc", 6000, 500, 1, "tg", "bcp", "tm"), "tm"),
