@@ -56,5 +56,5 @@ xcns bcn vss vdd vdd sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0
 xcnc bcn bcn bcs vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; copy of xbc over a copy of the unit diode
 xcnd bcs bcs vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; bcn about 0.55 to 0.85 V
 xcpn bcp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcpd bcp bcp vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; high Vsg, about 0.65 V
+xcpd bcp bcp vdd vdd sg13_lv_pmos w=2.2u l=1u ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; lower Vsg than the first build, so boost_p keeps its input pair saturated at ff and 1.08 V
 .ends ota

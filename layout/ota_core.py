@@ -406,8 +406,8 @@ def build():
                 well(p(f"bp{i}_sa", 4500, 500, 1, f"fa{i}p", "bp", "vdd"), "vdd"),
                 well(p(f"bp{i}_sb", 4500, 500, 1, f"fb{i}p", "bp", "vdd"), "vdd"),
                 ntap(f"fa{i}p"),
-                well(p(f"bp{i}_ca", 1500, 130, 1, f"nc{i}p", "bcp", f"fa{i}p"), f"fa{i}p"),
-                well(p(f"bp{i}_cb", 1500, 130, 1, f"gp{i}", "bcp", f"fb{i}p"), f"fb{i}p"),
+                well(p(f"bp{i}_ca", 4000, 130, 1, f"nc{i}p", "bcp", f"fa{i}p"), f"fa{i}p"),
+                well(p(f"bp{i}_cb", 4000, 130, 1, f"gp{i}", "bcp", f"fb{i}p"), f"fb{i}p"),
                 ntap(f"fb{i}p")]
 
     def boost_p_nmos(i):
@@ -478,7 +478,7 @@ def build():
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
                     well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
                     well(p("vr", 5000, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
-                    well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
+                    well(p("cpd", 2200, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
                     well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
                     ntap("vdd"),
                     well(p("tc", 6000, 500, 1, "tg", "bcp", "tm"), "tm"),
