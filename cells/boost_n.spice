@@ -7,6 +7,6 @@ xsa fa ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.
 xsb fb ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xca nc bcn fa vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; fold pole above 1 GHz
 xcb out bcn fb vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xma nc nc vdd vdd sg13_lv_pmos w=5u l=0.6u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; mirror, no cascode so out reaches vdd - 0.15; 0.6 um for the gain at ss_hot
-xmb out nc vdd vdd sg13_lv_pmos w=5u l=0.6u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xma nc nc vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; mirror, no cascode so out reaches vdd - 0.15
+xmb out nc vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends boost_n

@@ -23,31 +23,27 @@ xtp tm bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xtc tg bcp tm tm sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; cascode, so the feed sits near the unit diode's Vsd
 * The replica pair follows the real input common mode, so the diode's drain moves with the tail and
 * the tail's own output conductance is cancelled. Without it the tail undoes the CMFB through Cf.
-xtr1 tg inp td vss sg13_lv_nmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u  ; narrower than an input finger, which balances the CM loop gain between ss_cold and ff_hot
-xtr2 tg inn td vss sg13_lv_nmos w=3.5u l=0.2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xtr1 tg inp td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one input finger each
+xtr2 tg inn td vss sg13_lv_nmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xtd td tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a 24th of the tail in the same 5 um fingers, because finger width moves the ratio
 
 * input common mode: replica input device over a resistor
 xrp vcmi bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xri vcmi vcmi rtail vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input density, 10 uA
-xrt rtail vss vss rppd w=0.5u l=32.7u
-* A PMOS leaker on refp adds current that grows with temperature and with fast corners, where the
-* stack's Vdsat grows and the rppd drop falls, so the tail drain follows Vdsat at both hot corners.
-xrx vcmi refp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u  ; subthreshold, 0.1 uA at ss_hot and 1 uA at ff_hot
+xrt rtail vss vss rppd w=0.5u l=30u  ; tail drain at 0.17 V, 20 mV over its Vdsat at 100 C
 xcv vcmi vss cap_cmim w=18u l=18u ; 0.5 pF holds vcmi against switch kicks
 
 * boost_n reference
 xnp refn bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xnr refn vss vss rppd w=0.5u l=57.2u  ; 0.34 V at ss_hot, shared between the pair and the NMOS cascode
-xnx refn refp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u  ; leaker as for the replica, lifts refn by 40 mV at ff_hot
+xnr refn vss vss rppd w=0.5u l=54.8u  ; 0.34 V, shared between the pair and the NMOS cascode
 
 * boost_p reference
 xpr vdd refp vss rppd w=0.5u l=28.1u  ; 0.19 V below vdd, the load's Vdsat plus its share at ss_hot
 xpn refp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * load gate reference for the CMFB
-xvr vbref vbref vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; sets the output common mode above vcmo
-xvn vbref tg vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; short, so its current and the output common mode rise with vdd where the NMOS half needs it
+xvr vbref vbref vdd vdd sg13_lv_pmos w=13u l=0.3u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u  ; sets the output common mode 5 to 15 mV above vcmo
+xvn vbref tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  ; a tail unit at high Vds, so the output common mode rises with vdd where the NMOS half needs it
 
 * cascode gate biases of the boosters
 xcnp bcn bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -56,5 +52,5 @@ xcns bcn vss vdd vdd sg13_lv_pmos w=0.15u l=5u ad=0.051p as=0.051p pd=0.98u ps=0
 xcnc bcn bcn bcs vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; copy of xbc over a copy of the unit diode
 xcnd bcs bcs vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; bcn about 0.55 to 0.85 V
 xcpn bcp ibias vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcpd bcp bcp vdd vdd sg13_lv_pmos w=2.2u l=1u ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; lower Vsg than the first build, so boost_p keeps its input pair saturated at ff and 1.08 V
+xcpd bcp bcp vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; high Vsg, about 0.65 V
 .ends ota

@@ -423,8 +423,8 @@ def build():
     # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
     def boost_n(i):
         return [ntap("vdd"),
-                well(p(f"bn{i}_ma", 5000, 600, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_mb", 5000, 600, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
                 well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
                 ptap(),
                 n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
@@ -466,9 +466,9 @@ def build():
 
     # tail halves with the vbref sink, the tail diode and its replica pair between them
     tail_half = lambda: n("tail", 5000, 500, 24, "tail", "tg", "vss")
-    tails = [ptap(), tail_half(), ptap(), n("tr1", 3500, 200, 1, "tg", "inp", "td"),
-             n("vn", 5000, 300, 2, "vbref", "tg", "vss"), n("td", 5000, 500, 2, "td", "tg", "vss"),
-             n("tr2", 3500, 200, 1, "tg", "inn", "td"), ptap(), tail_half(), ptap()]
+    tails = [ptap(), tail_half(), ptap(), n("tr1", 4000, 200, 1, "tg", "inp", "td"),
+             n("vn", 5000, 500, 2, "vbref", "tg", "vss"), n("td", 5000, 500, 2, "td", "tg", "vss"),
+             n("tr2", 4000, 200, 1, "tg", "inn", "td"), ptap(), tail_half(), ptap()]
 
     # local references
     references_p = [ntap("vdd"),
@@ -477,16 +477,12 @@ def build():
                     well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
                     well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
-                    well(p("vr", 5000, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
-                    well(p("cpd", 2200, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
+                    well(p("vr", 6500, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
+                    well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
                     well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
                     ntap("vdd"),
                     well(p("tc", 6000, 500, 1, "tg", "bcp", "tm"), "tm"),
                     ntap("tm")]
-    leakers = [ntap("vdd"),
-               well(p("rx", 5000, 500, 6, "vcmi", "refp", "vdd"), "vdd"),
-               well(p("nx", 5000, 500, 12, "refn", "refp", "vdd"), "vdd"),
-               ntap("vdd")]
     references_n_left = [ptap(),
                          n("bd", 2000, 500, 1, "ibias", "ibias", "vss"),
                          n("bn1", 2000, 500, 1, "nb", "ibias", "vss"),
@@ -499,8 +495,8 @@ def build():
                           n("cnd", 2000, 500, 1, "bcs", "bcs", "vss"),
                           n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
                           ptap()]
-    resistors_refn = [resistor(kit, "nr", 57200, "refn", "vss")]
-    resistors_tail = [resistor(kit, "rt", 32700, "rtail", "vss"), resistor(kit, "pr", 28100, "vdd", "refp")]
+    resistors_refn = [resistor(kit, "nr", 54800, "refn", "vss")]
+    resistors_tail = [resistor(kit, "rt", 30000, "rtail", "vss"), resistor(kit, "pr", 28100, "vdd", "refp")]
 
     # CMFB: each transmission gate's NMOS sits under its PMOS, and the plate switches beside their capacitors
     switches = [("an", "vcmo", "p1"), ("an", "outn", "p2"), ("cbn", "vbref", "p1"), ("cbn", "cmc", "p2"),
@@ -530,7 +526,7 @@ def build():
              [["vdd"], ["fa1n", "fa2n"], ["nc1n", "nc2n"], ["fb1n", "fb2n"], ["cs1n", "cs2n"], ["gn1"], ["gn2"],
               ["outn"], ["outp"], ["vss"], ["bp"], ["refn"], ["bcn"], ["ibias"], ["xn1"], ["xn2"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
-        Band("tail", Row(capacitor_vcmi, references_p, leakers), Row(references_n_left, tails, references_n_right),
+        Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
              [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
               ["inp"], ["inn"], ["nb"], ["bcs"], ["ibias"], ["refp"], ["rtail"], ["vss"]]),
         Band("resistors", Row([], resistors_refn, []), Row([], resistors_tail, []),
