@@ -187,3 +187,133 @@ missed at tt, ss_hot and ff_hot (stack_margin_v -1.3, -15.8 and -31.7 mV), and t
 ff, 100 C, 1.08 V crossing is 64.0 dB (doc/crossings.md). Both stay on the pending list for a
 third attempt, which should replace the rppd drops of refn and the vcmi replica with references
 that track Vdsat at both hot corners.
+
+## Attempt 3: leakers that follow the hot corners, output common mode lifted at high supply
+
+Built on a branch of the drawn design and measured on the schematic only, with
+`signoff sim signoff/kinota.toml BENCH --schematic -j 3 --out build/sim_NAME` (all five corners)
+and `signoff sim crossings/kinota.toml ota_dc --corner ff_hot_low --schematic --out build/sim_x`.
+The layout was not changed, drawn or extracted, because the schematic already misses settle. The
+design keeps the second attempt's cells.
+
+### Where the headroom goes
+
+A copy of `ota_dc` that also prints the Vdsat of its bench copies gives the budget of today's
+design at the output low (point -0.2 V):
+
+| corner | output low (V) | Vdsat tail | Vdsat pair | Vdsat NMOS cascode | spare over the 45 mV of shares |
+|---|---|---|---|---|---|
+| tt | 0.512 | 0.124 | 0.129 | 0.139 | 75 mV |
+| ss_cold | 0.503 | 0.105 | 0.108 | 0.116 | 129 mV |
+| ss_hot | 0.507 | 0.148 | 0.148 | 0.153 | 13 mV |
+| ff_cold | 0.516 | 0.108 | 0.115 | 0.127 | 121 mV |
+| ff_hot | 0.522 | 0.151 | 0.156 | 0.164 | 6 mV |
+| ff_hot_low | 0.514 | 0.151 | 0.156 | 0.164 | -2 mV |
+
+The PMOS half has 4 mV to spare at ss_hot and 262 mV at ff_hot. Vdsat follows temperature
+(about 4.7 kT/q at every corner) and hardly the process, while the rppd drops of xrt and xnr
+are 12 % lower at ff_hot (res bcs) than at ss_hot (res wcs). At ff_hot the refn window left by
+the pair's and the NMOS cascode's shares is only 0.342 to 0.348 V, against 0.331 to 0.344 V at
+ss_hot, so refn must not follow the resistor corner at all.
+
+The gain at ss_hot is set mostly by boost_n. With an ideal boost_n (a behavioural gain of 3000)
+`ota_dc` gives 77.5 dB at ss_hot, with an ideal boost_p 69.4 dB, against 66.6 dB today. At ss_hot
+the NMOS cascode can have at most 23 mV (its 10 mV share plus the 13 mV spare) when the tail and
+the pair sit exactly at their shares, and today's boosters need about 28 mV there for 66 dB.
+
+### What was changed
+
+| device | today | attempt 3 | purpose |
+|---|---|---|---|
+| xrt | rppd 0.5/30 um | 0.5/32.7 um | tail drain 20 mV higher everywhere |
+| xrx (new) | | PMOS 30/0.5 um, six fingers, vdd to vcmi, gate refp | extra replica current at hot and fast corners |
+| xnr | rppd 0.5/54.8 um | 0.5/57.2 um | refn 16 mV higher |
+| xnx (new) | | PMOS 60/0.5 um, twelve fingers, vdd to refn, gate refp | refn lifted at ff_hot |
+| xvn | 10/0.5 um | 10/0.3 um | output common mode rises more with vdd |
+| xvr | 13/0.3 um | 10/0.3 um | output common mode up at every corner |
+| xtr1, xtr2 | 4/0.2 um | 3.5/0.2 um | CM loop gain at ss_cold and ff_hot |
+| xcpd | 1/1 um | 2.2/1 um | bcp higher, so boost_p's input pair stays saturated at ff_hot_low |
+| boost_n xma, xmb | 4/0.5 um | 5/0.6 um | boost_n gain for ss_hot |
+
+The leakers see the 0.17 to 0.19 V across xpr as their Vsg, so they run in weak inversion. Their
+current grows steeply with temperature and is several times larger at ff than at ss, which is the
+direction in which the rppd drops fall short. The leaker finger width must stay at 5 um: a single
+60 um finger carried less than a single 16 um one in the kit's model.
+
+Shifts of the margins (mV) measured one change at a time, with the boost_n mirror at 8/1 um:
+
+| change | tt | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|
+| xrt +3 um: tail | +13.9 | +14.7 | +12.8 | +12.3 |
+| xrx 20 um: tail | +0.4 | +1.6 | +10.9 | +8.3 |
+| xnr +3.2 um: pair | +15.4 | +16.4 | +14.4 | +13.9 |
+| xnx 40 um: pair | +1.1 | +5.0 | +31.7 | +23.8 |
+
+### Results
+
+`ota_dc` (schematic) of the final version of this attempt:
+
+| corner | gain_db | tail | pair | NMOS cascode | PMOS cascode | load | stack_margin_v |
+|---|---|---|---|---|---|---|---|
+| tt | 73.1 | 34.8 | 21.6 | 62.0 | 155.5 | 57.7 | 0.0066 |
+| ss_cold | 71.2 | 55.9 | 49.1 | 53.3 | 88.0 | 67.5 | 0.0341 |
+| ss_hot | 66.2 | 24.1 | 16.8 | 18.0 | 16.9 | 33.5 | 0.0018 |
+| ff_cold | 77.1 | 41.4 | 23.5 | 96.9 | 287.1 | 70.4 | 0.0085 |
+| ff_hot | 71.6 | 25.3 | 16.7 | 20.4 | 214.2 | 36.6 | 0.0017 |
+| ff_hot_low | 67.8 | 14.1 | 3.5 | 34.3 | 3.4 | 17.9 | -0.0121 |
+
+Every share is met at the five corners and the gain is at least 66 dB at all six, so far the
+headroom part of the target is reached. The output common mode is 0.608, 0.586, 0.607, 0.611 and
+0.633 V (tt, ss_cold, ss_hot, ff_cold, ff_hot), against 0.612, 0.603, 0.607, 0.616 and 0.622 V today.
+xvn is therefore further from a plain reference than before, not closer.
+
+The other rows of the same version (schematic):
+
+| bench | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ota_ac | pm_deg | 83.0 | 81.8 | 83.4 | 82.6 | 83.7 |
+| loops | boost_n_pm_deg | 60.5 | 62.3 | 63.6 | 58.7 | 61.3 |
+| loops | boost_p_pm_deg | 72.8 | 76.9 | 76.6 | 68.8 | 70.8 |
+| loops | cmfb_pm_deg | 99.4 | 91.8 | 98.4 | 100.5 | 106.3 |
+| loops | bias_pm_deg | 64.8 | 61.3 | 69.8 | 60.8 | 69.1 |
+| loops | cmfb_lf_gain_db_phase2 | 35.4 | 39.1 | 36.4 | 33.7 | 8.5 |
+| loops | cmfb_lf_gain_db_phase1 | 31.6 | 36.5 | 33.6 | 27.4 | -0.2 |
+| stress | max_device_v | 1.185 | 1.236 | 1.160 | 1.192 | 1.066 |
+| settle | time_ns | 4.58 | 6.04 | 4.03 | 4.13 | 5.53 |
+| settle | step_error_pct | 0.25 | 0.35 | 0.31 | 0.23 | 0.25 |
+
+Today's design gives 29.6, 41.4, 29.4, 28.1 and 10.4 dB (phase 2) and 25.8, 38.6, 26.6, 22.0 and
+0.4 dB (phase 1) for the CM loop in the same runs, so the loop loses at most 2.2 dB (ss_cold). The
+higher tail drain alone took 3.3 dB off phase 2 at ff_hot; the narrower replica pair (xtr1, xtr2)
+restores it. Side by side on this machine today's design settles in 4.01 ns (tt), 3.08 ns
+(ss_cold) and 4.01 ns (ss_hot). ota_offset and mod_dc were not run, because settle is missed.
+
+### Why it does not reach the design
+
+Two parts of the change cost settle, and neither can be left out:
+
+- The lift of the output common mode (xvn, xvr) lowers it by 17 mV at ss_cold. With the
+  references changed but the boost_n mirror as today, settle takes 5.96 ns at ss_cold, and 3.13 ns
+  when xvn and xvr are also as today. Without the lift the NMOS cascode at ff_hot keeps only 6 mV.
+- The boost_n mirror gives the 0.6 dB that ss_hot lacks. With today's mirror the same references
+  give 65.6 dB at ss_hot (4.02 ns settle at tt, 4.08 at ss_hot, 4.81 at ff_hot). The mirror at
+  5/0.6 um gives 66.2 dB and the settle figures above, at 7/0.9 um 67.2 dB and 5.96, 5.87 and
+  7.15 ns (tt, ss_cold, ss_hot), because the pole at the mirror gate makes the doublet that
+  overshoots the step by 0.9 % around 6 ns. The extracted core settles about 1.2 ns slower than
+  the schematic, so even the smallest of these losses would miss 5.5 ns after extraction.
+
+The leakers themselves are a weak point as well. They compensate the corners by a current that
+is exponential in temperature and threshold, fitted at two hot corners, and their mismatch and
+their behaviour with the trimmed bias current instead of the bench's ideal 10 uA were not checked.
+
+Note also that the operating point of the modulator decks turned out to be fragile. With some of
+the combinations tried, gmin and source stepping failed in `stress` at ss_cold and in `ota_ac` at
+tt and ff_cold; ngspice fell back on a transient operating point, `stress` then reported 2.02 V
+at ss_cold and `ota_ac` a phase margin of 70 deg on a wrong operating point. A 1 Tohm resistor on
+vcmi was enough to flip it, and today's design also needs gmin stepping in `stress` at ss_cold.
+Any later change to the core should be checked for "Transient op started" in the run logs.
+
+The shares and 66 dB at ss_hot therefore need a boost_n with more gain at the same speed (for
+example a cascoded mirror, or more current with longer devices), and an output common mode that
+rises with vdd at ff_hot without falling at ss_cold. After three attempts the shares stay out of
+reach of the present booster and CMFB reference.
