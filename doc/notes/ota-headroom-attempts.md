@@ -210,16 +210,17 @@ design at the output low (point -0.2 V):
 | ff_hot | 0.522 | 0.151 | 0.156 | 0.164 | 6 mV |
 | ff_hot_low | 0.514 | 0.151 | 0.156 | 0.164 | -2 mV |
 
-The PMOS half has 4 mV to spare at ss_hot and 262 mV at ff_hot. Vdsat follows temperature
-(about 4.7 kT/q at every corner) and hardly the process, while the rppd drops of xrt and xnr
-are 12 % lower at ff_hot (res bcs) than at ss_hot (res wcs). At ff_hot the refn window left by
-the pair's and the NMOS cascode's shares is only 0.342 to 0.348 V, against 0.331 to 0.344 V at
-ss_hot, so refn must not follow the resistor corner at all.
+The PMOS half has 4 mV to spare at ss_hot and 217 mV at ff_hot. Vdsat follows temperature
+(4.6 to 4.8 kT/q at every corner) and hardly the process, while the rppd drops of xrt and xnr
+are 12 to 13 % lower at ff_hot (res bcs) than at ss_hot (res wcs). With the tail at its share,
+the refn window left by the pair's and the NMOS cascode's shares is only 0.342 to 0.348 V at
+ff_hot, against 0.331 to 0.344 V at ss_hot, so refn must not follow the resistor corner at all.
 
 The gain at ss_hot is set mostly by boost_n. With an ideal boost_n (a behavioural gain of 3000)
 `ota_dc` gives 77.5 dB at ss_hot, with an ideal boost_p 69.4 dB, against 66.6 dB today. At ss_hot
 the NMOS cascode can have at most 23 mV (its 10 mV share plus the 13 mV spare) when the tail and
-the pair sit exactly at their shares, and today's boosters need about 28 mV there for 66 dB.
+the pair sit exactly at their shares, and today's boosters need about 28 mV there for 66 dB
+(65.2 dB at 11 mV and 66.6 dB at 40 mV).
 
 ### What was changed
 
@@ -285,8 +286,9 @@ The other rows of the same version (schematic):
 Today's design gives 29.6, 41.4, 29.4, 28.1 and 10.4 dB (phase 2) and 25.8, 38.6, 26.6, 22.0 and
 0.4 dB (phase 1) for the CM loop in the same runs, so the loop loses at most 2.2 dB (ss_cold). The
 higher tail drain alone took 3.3 dB off phase 2 at ff_hot; the narrower replica pair (xtr1, xtr2)
-restores it. Side by side on this machine today's design settles in 4.01 ns (tt), 3.08 ns
-(ss_cold) and 4.01 ns (ss_hot). ota_offset and mod_dc were not run, because settle is missed.
+restores it. Side by side on this machine today's design settles in 4.01, 3.08, 4.01, 3.71 and
+5.03 ns on the schematic (tt, ss_cold, ss_hot, ff_cold, ff_hot). ota_offset and mod_dc were not
+run, because settle is missed.
 
 ### Why it does not reach the design
 
@@ -299,8 +301,8 @@ Two parts of the change cost settle, and neither can be left out:
   give 65.6 dB at ss_hot (4.02 ns settle at tt, 4.08 at ss_hot, 4.81 at ff_hot). The mirror at
   5/0.6 um gives 66.2 dB and the settle figures above, at 7/0.9 um 67.2 dB and 5.96, 5.87 and
   7.15 ns (tt, ss_cold, ss_hot), because the pole at the mirror gate makes the doublet that
-  overshoots the step by 0.9 % around 6 ns. The extracted core settles about 1.2 ns slower than
-  the schematic, so even the smallest of these losses would miss 5.5 ns after extraction.
+  overshoots the step by 0.9 % around 6 ns. The extracted core of today's design already takes
+  5.20 ns at ff_hot, so there is little room for any slower booster.
 
 The leakers themselves are a weak point as well. They compensate the corners by a current that
 is exponential in temperature and threshold, fitted at two hot corners, and their mismatch and
