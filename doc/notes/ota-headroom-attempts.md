@@ -298,10 +298,10 @@ Two parts of the change cost settle, and neither can be left out:
   references changed but the boost_n mirror as today, settle takes 5.96 ns at ss_cold, and 3.13 ns
   when xvn and xvr are also as today. Without the lift the NMOS cascode at ff_hot keeps only 6 mV.
 - The boost_n mirror gives the 0.6 dB that ss_hot lacks. With today's mirror the same references
-  give 65.6 dB at ss_hot (4.02 ns settle at tt, 4.08 at ss_hot, 4.81 at ff_hot). The mirror at
-  5/0.6 um gives 66.2 dB and the settle figures above, at 7/0.9 um 67.2 dB and 5.96, 5.87 and
-  7.15 ns (tt, ss_cold, ss_hot), because the pole at the mirror gate makes the doublet that
-  overshoots the step by 0.9 % around 6 ns. The extracted core of today's design already takes
+  give 65.6 dB at ss_hot (xcpd at 2/1 um, settle 4.02 ns at tt, 4.08 at ss_hot, 4.81 at ff_hot).
+  The mirror at 5/0.6 um gives 66.2 dB and the settle figures above, at 7/0.9 um 67.2 dB and
+  5.96, 5.87 and 7.15 ns (tt, ss_cold, ss_hot). The slower mirror gate adds a doublet, and the
+  step then overshoots by up to 0.9 % between 5 and 7 ns (mirror 5/0.6 um, xcpd 1.5/1 um, ss_hot). The extracted core of today's design already takes
   5.20 ns at ff_hot, so there is little room for any slower booster.
 
 The leakers themselves are a weak point as well. They compensate the corners by a current that
