@@ -193,7 +193,7 @@ that track Vdsat at both hot corners.
 Built on a branch of the drawn design and measured on the schematic only, with
 `signoff sim signoff/kinota.toml BENCH --schematic -j 3 --out build/sim_NAME` (all five corners)
 and `signoff sim crossings/kinota.toml ota_dc --corner ff_hot_low --schematic --out build/sim_x`.
-The layout was not changed, drawn or extracted, because the schematic already misses settle. The
+The layout was not drawn or extracted, because the schematic already misses settle. The
 design keeps the second attempt's cells.
 
 ### Where the headroom goes
@@ -226,9 +226,9 @@ the pair sit exactly at their shares, and today's boosters need about 28 mV ther
 
 | device | today | attempt 3 | purpose |
 |---|---|---|---|
-| xrt | rppd 0.5/30 um | 0.5/32.7 um | tail drain 20 mV higher everywhere |
+| xrt | rppd 0.5/30 um | 0.5/32.7 um | tail drain about 13 mV higher everywhere |
 | xrx (new) | | PMOS 30/0.5 um, six fingers, vdd to vcmi, gate refp | extra replica current at hot and fast corners |
-| xnr | rppd 0.5/54.8 um | 0.5/57.2 um | refn 16 mV higher |
+| xnr | rppd 0.5/54.8 um | 0.5/57.2 um | refn about 13 mV higher |
 | xnx (new) | | PMOS 60/0.5 um, twelve fingers, vdd to refn, gate refp | refn lifted at ff_hot |
 | xvn | 10/0.5 um | 10/0.3 um | output common mode rises more with vdd |
 | xvr | 13/0.3 um | 10/0.3 um | output common mode up at every corner |
