@@ -263,7 +263,7 @@ Shifts of the margins (mV) measured one change at a time, with the boost_n mirro
 | ff_hot | 71.6 | 25.3 | 16.7 | 20.4 | 214.2 | 36.6 | 0.0017 |
 | ff_hot_low | 67.8 | 14.1 | 3.5 | 34.3 | 3.4 | 17.9 | -0.0121 |
 
-Every share is met at the five corners and the gain is at least 66 dB at all six, so far the
+Every share is met at the five corners and the gain is at least 66 dB at all six, so the
 headroom part of the target is reached. The output common mode is 0.608, 0.586, 0.607, 0.611 and
 0.633 V (tt, ss_cold, ss_hot, ff_cold, ff_hot), against 0.612, 0.603, 0.607, 0.616 and 0.622 V today.
 xvn is therefore further from a plain reference than before, not closer.
@@ -313,7 +313,9 @@ the combinations tried, gmin and source stepping failed in `stress` at ss_cold a
 tt and ff_cold; ngspice fell back on a transient operating point, `stress` then reported 2.02 V
 at ss_cold and `ota_ac` a phase margin of 70 deg on a wrong operating point. A 1 Tohm resistor on
 vcmi was enough to flip it, and today's design also needs gmin stepping in `stress` at ss_cold.
-Any later change to the core should be checked for "Transient op started" in the run logs.
+Any later change to the core should be checked for "Transient op started" in the run logs. Since
+this attempt, `ota_ac` and `loops` print their operating point and give no margin from one that is
+off (doc/notes/transient-operating-point-fallback.md).
 
 The shares and 66 dB at ss_hot therefore need a boost_n with more gain at the same speed (for
 example a cascoded mirror, or more current with longer devices), and an output common mode that
