@@ -4,7 +4,8 @@ KINOTA plan review
 The plan was reviewed before design work by reading and arithmetic only, and the first build
 was reviewed again by re-measuring its figures. Each row below is a failing case that a review
 could show, with the fix the design carries and the run that covers it. Rows R9 and R10 were
-added during the first build, R23 and R24 when the OTA core was drawn.
+added during the first build, R23 and R24 when the OTA core was drawn, and R25 when the
+operating points of the AC benches were checked.
 
 Unless a row says otherwise, its results come from one recorded run: ``signoff run
 signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit 7dfc684, 8 cores,
@@ -158,8 +159,10 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        (``stack_margin_v``). The revised stack meets them at ss_cold and ff_cold only; the
        tail misses its share at tt, ss_hot and ff_hot, and the pair at ff_hot, because the rppd
        drops that still set refn and the vcmi replica move about 20 % more at ss_hot than at
-       ff_hot (``doc/notes/ota-headroom-attempts.md``).
-     - ``ota_dc``: tt -1.3, ss_cold +20.0, ss_hot -15.8, ff_cold +6.5, ff_hot -31.7 mV (pending, ``ota_stack_shares``).
+       ff_hot. A third attempt with weak-inversion leakers on refn and the replica met every
+       share on the schematic but took settle to 6.04 ns at ss_cold, so it stays out of the
+       design (``doc/notes/ota-headroom-attempts.md``).
+     - ``ota_dc``: tt -1.3, ss_cold +20.0, ss_hot -15.8, ff_cold +6.5, ff_hot -31.7 mV (pending as out of reach after three attempts, ``ota_stack_shares``).
    * - R19
      - A bootstrapped reset or cmc switch never turns on in reset, and the 0.3/0.6 um cmc switch
        is 45 to 135 ns at ss_cold.
@@ -173,9 +176,10 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        build's, with the bootstraps in.
      - high
      - See R17. The bootstraps add 52 MOS net, which takes back what the clock driver saved.
-     - Side by side on one machine: 1.06, then 1.11 of the first build's CPU time with the
-       switches in (two attempts in ``doc/notes/modulator-run-time-ratio.md``), so the 0.4
-       budget is missed and pending. CI itself took 22.8 minutes and 176 CPU-minutes.
+     - Side by side on one machine: 1.06, 1.11 and 1.10 of the first build's CPU time with the
+       switches in, and 0.52 even with the clock driver and the bootstrapped gates replaced by
+       ideal sources (three attempts in ``doc/notes/modulator-run-time-ratio.md``), so the 0.4
+       budget is out of reach for this netlist and pending. CI itself took 22.8 minutes and 176 CPU-minutes.
    * - R21
      - Gates boosted by the full supply exceed 1.32 V at ff_cold.
      - medium
@@ -208,6 +212,17 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        devices and keeps every capacitor; both configurations simulate the merged copy
        (``doc/notes/extracted-fingers-run-time.md``).
      - Side by side at tt: 8.7 minutes against 8.1 on the schematic. ``tests/test_merge_fingers.py``.
+   * - R25
+     - ``ota_ac`` and ``loops`` printed margins from a transient operating point: at ss_cold the
+       four cores of ``ota_ac`` sat at tails of 9 to 114 mV against 145 mV, and ``loops`` did not
+       finish at ff, 100 C, 1.08 V, where the bias generator found no operating point.
+     - high
+     - Nodesets from the present OTA at tt, with the PMOS side taken from vdd, and for the bias
+       generator. Both benches print their operating point first and give no margin when a
+       copy's output common mode, output difference or tail is off
+       (``doc/notes/transient-operating-point-fallback.md``).
+     - ``ota_pm`` (R5 figures) and the ``loops`` rows converge by gmin stepping at every corner
+       and crossing run; ``doc/crossings.md`` has the ``loops`` figures at ff, 100 C, 1.08 V.
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the

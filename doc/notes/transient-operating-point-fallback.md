@@ -30,8 +30,9 @@ and the tail among the guesses converged at ss_cold but not at ff_cold.
 - Both benches take their nodesets from the present OTA at tt, with the PMOS side given from vdd
   (gp at vdd - 0.64 V, xp at vdd - 0.2 V, cmc at vdd - 0.44 V), and `loops` also guesses the bias
   generator (vres 0.6 V, pgate vdd - 0.41 V, vbn 0.28 V). With these, every operating point of both
-  benches converges by gmin stepping at the five corners and at the six crossings, which we
-  checked by printing each deck's operating point.
+  benches converges by gmin stepping at the five corners and at the six crossings. We checked it
+  by printing each deck's operating point, and no run log of `make crossings` (which also runs
+  the five corners) shows a transient operating point.
 - Both benches solve the operating point first and print it per copy: output common mode against
   vcm, output difference and tail voltage (and vres against vbg in `loops`). If a copy's output
   common mode is more than 60 mV from vcm, its outputs are more than 5 mV apart, or its tail is
