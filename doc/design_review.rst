@@ -8,7 +8,7 @@ added during the first build, R23 and R24 when the OTA core was drawn, and R25 w
 operating points of the AC benches were checked.
 
 Unless a row says otherwise, its results come from one recorded run: ``signoff run
-signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit 7dfc684, 8 cores,
+signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit fae8aec, 8 cores,
 empty HOME (2026-12-25). Benches that contain the OTA core (``ota_dc``, ``ota_ac``, ``settle``,
 ``stress``, ``mod_dc``, ``ota_offset``) simulated it from its extracted layout and every other
 block from its schematic; ``loops``, the bias benches and ``comparator_offset`` are schematic.
@@ -61,7 +61,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - medium
      - ``ota_ac`` measures the loop in all four networks (both phases of both integrators)
        with next-stage loads and switches; ``loops`` measures the CMFB loop in both phases.
-     - ``ota_pm``: tt 82.8, ss_cold 81.9, ss_hot 83.2, ff_cold 83.0, ff_hot 83.4 deg. ``cmfb_pm``: tt 100.1, ss_cold 92.2, ss_hot 99.5, ff_cold 101.0, ff_hot 106.7 deg.
+     - ``ota_pm``: tt 82.8, ss_cold 81.8, ss_hot 83.2, ff_cold 83.0, ff_hot 83.4 deg. ``cmfb_pm``: tt 100.1, ss_cold 92.2, ss_hot 99.5, ff_cold 101.0, ff_hot 106.7 deg.
    * - R6
      - A slipped limit cycle alone moves a 256-bit mean by up to 0.012 FS, so model and
        transistors can differ by 0.023 FS with no model error.
@@ -150,7 +150,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - high
      - Clock driver of 84 MOS instead of 148, and a time-out for every bench of at least three
        times its wall time with the cores shared (``mod_dc`` 60 minutes).
-     - CI time in the README: 1368 s wall, 10519 s user, 39 s sys (176 CPU-minutes).
+     - CI time in the README: 1308 s wall, 10074 s user, 37 s sys (168 CPU-minutes).
    * - R18
      - A fixed 50 mV saturation margin does not fit at ss_hot; the slack must be shared.
      - high
@@ -179,7 +179,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - Side by side on one machine: 1.06, 1.11 and 1.10 of the first build's CPU time with the
        switches in, and 0.52 even with the clock driver and the bootstrapped gates replaced by
        ideal sources (three attempts in ``doc/notes/modulator-run-time-ratio.md``), so the 0.4
-       budget is out of reach for this netlist and pending. CI itself took 22.8 minutes and 176 CPU-minutes.
+       budget is out of reach for this netlist and pending. CI itself took 21.8 minutes and 168 CPU-minutes.
    * - R21
      - Gates boosted by the full supply exceed 1.32 V at ff_cold.
      - medium
