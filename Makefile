@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup modulator unit signoff test tables plots pending crossings layout layout-image extract
+.PHONY: all setup modulator unit signoff test tables plots pending crossings mismatch layout layout-image extract
 
 all: test
 
@@ -14,9 +14,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check gdstk
 
-# whole modulator at typical, three DC inputs
-modulator: setup
-	signoff sim signoff/kinota.toml mod_dc --corner tt
+# whole modulator at typical, three DC inputs, on the extracted core that it simulates
+modulator: extract
+	signoff sim signoff/kinota.toml mod_dc --corner tt --out build/modulator | tee build/modulator.log
+	@$(PYTHON) tools/modulator_summary.py build/modulator.log
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +58,10 @@ tables:
 plots:
 	signoff sim signoff/kinota.toml settle --corner tt
 	$(PYTHON) tools/plots.py --corner tt
+
+# settle over 20 fixed mismatch seeds at ss_hot and ff_hot, outside CI; writes doc/mismatch.md
+mismatch: extract
+	$(PYTHON) tools/mismatch.py --jobs 6
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: extract
