@@ -34,8 +34,12 @@ rs2 outn mid 10G
 ecm xcore.cmc 0 vol='v(mid) - v(vcm) + v(xcore.vbref)'
 
 * DC servo on the summing nodes through 1 GH, setting the differential output
-vset vod 0 0
-bsv sv 0 v='20*(v(vod) - v(outp) + v(outn))'
+* The servo's drive is limited to 0.2 V, because an unlimited one sends the Newton steps of a far
+* first guess to gate voltages where the operating point ends in NaN (5 of 20 draws at ss_cold).
+* Near the solution it has the same gain of 20.
+.param vod=0
+vset vod 0 {vod}
+bsv sv 0 v='0.2*tanh(100*(v(vod) - v(outp) + v(outn)))'
 bsp spd 0 v='v(vcmi) + 0.5*v(sv)'
 bsn snd 0 v='v(vcmi) - 0.5*v(sv)'
 lsp spd sump 1G
@@ -73,6 +77,9 @@ vlc vdd cvdd 0
 xcld1 cps1 clg cvdd cvdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 xcld2 cps2 clg cvdd cvdd sg13_lv_pmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 
+* each output point starts from its own output pair
+.nodeset v(outp)={vcm + vod/2} v(outn)={vcm - vod/2}
+
 .control
 set num_threads=1
 
@@ -84,6 +91,7 @@ let share_pcas = 0.015
 let share_load = 0.03
 
 let lowest = 1e3
+let settled = 0
 let worst = vector(5)
 let worst[0] = 1
 let worst[1] = 1
@@ -91,11 +99,23 @@ let worst[2] = 1
 let worst[3] = 1
 let worst[4] = 1
 foreach point -0.2 0 0.2
-  alter vset dc = $point
+  alterparam vod = $point
+  reset
   op
+
+  * operating point check
+  * A point counts only if its check evaluates true, so a failed op (no vectors, or NaN) counts
+  * as off.
+  let target = $point
   let reached = v(outp) - v(outn)
-  let common = v(mid)
-  echo "point $point: reached $&reached V, output common mode $&common V"
+  let common = v(mid) - v(vcm)
+  let tailv = v(xcore.tail)
+  echo "point $point: reached $&reached V, output common mode $&common V from vcm, tail $&tailv V"
+  if abs(reached - target) < 0.002 & abs(common) < 0.06 & tailv > 0.08
+    let const.settled = const.settled + 1
+  else
+    echo "point $point: operating point not settled"
+  end
 
   * Vds from core nodes, Vdsat from the bench copies
   let mt = v(xcore.tail) - @n.xctail.nsg13_lv_nmos[vdss]
@@ -119,18 +139,23 @@ foreach point -0.2 0 0.2
   end
 end
 let lowest = const.lowest
+let settled = const.settled
 let tail = const.worst[0]
 let pair = const.worst[1]
 let ncas = const.worst[2]
 let pcas = const.worst[3]
 let load = const.worst[4]
 let spare = min(min(tail - share_tail, pair - share_pair), min(min(ncas - share_ncas, pcas - share_pcas), load - share_load))
-echo "gain_db = $&lowest"
-echo "margin_tail_v = $&tail"
-echo "margin_pair_v = $&pair"
-echo "margin_ncas_v = $&ncas"
-echo "margin_pcas_v = $&pcas"
-echo "margin_load_v = $&load"
-echo "stack_margin_v = $&spare"
+if settled = 3
+  echo "gain_db = $&lowest"
+  echo "margin_tail_v = $&tail"
+  echo "margin_pair_v = $&pair"
+  echo "margin_ncas_v = $&ncas"
+  echo "margin_pcas_v = $&pcas"
+  echo "margin_load_v = $&load"
+  echo "stack_margin_v = $&spare"
+else
+  echo "operating point not settled at every point, no gain or margins given"
+end
 .endc
 .end
