@@ -45,6 +45,30 @@ xload bit 0 cap_cmim w=3.6u l=3.6u
 set num_threads=1
 tran 50p 125n
 
+* operating point check at t = 0
+* In reset both integrators hold their outputs on vcm, each tail carries its core's current, vres
+* sits on vbg and the comparator's latch holds a logic level. A failed operating point leaves no
+* vectors or NaN, which never passes a check, and a run that misses any check prints no figures.
+let passed = 0
+foreach stage 1 2
+  let outcm = (v(xdut.x{$stage}p)[0] + v(xdut.x{$stage}n)[0])/2 - v(vcm)[0]
+  let outdiff = v(xdut.x{$stage}p)[0] - v(xdut.x{$stage}n)[0]
+  let tailv = v(xdut.xint{$stage}.xcore.tail)[0]
+  echo "integrator $stage operating point: output cm $&outcm V from vcm, differential $&outdiff V, tail $&tailv V"
+  if abs(outcm) < 0.06 & abs(outdiff) < 0.005 & tailv > 0.08
+    let passed = passed + 1
+  end
+end
+let regulation = v(xdut.xbias.vres)[0] - v(vbg)[0]
+let level = v(bit)[0]
+echo "bias generator operating point: vres $&regulation V from vbg; bit at $&level V"
+if abs(regulation) < 0.03
+  let passed = passed + 1
+end
+if level < 0.1 | level > v(vdd)[0] - 0.1
+  let passed = passed + 1
+end
+
 * elementwise larger of two waveforms
 define larger(a, b) (a + b + abs(a - b))/2
 
@@ -130,10 +154,15 @@ foreach word xdut.xint1.xnet.slp xdut.xint1.gsp vinp xdut.xint1.xnet.sln xdut.xi
   end
   let slot = slot + 1
 end
-echo "max_device_v = $&worst"
+if passed = 4
+  echo "op_ok = 1"
+  echo "max_device_v = $&worst"
 
-* boost levels when rst falls, so that a capacitor still charging shows up
-meas tran boost1_v find v(xdut.xint1.boost) at=62.5n
-meas tran boost2_v find v(xdut.xint2.boost) at=62.5n
+  * boost levels when rst falls, so that a capacitor still charging shows up
+  meas tran boost1_v find v(xdut.xint1.boost) at=62.5n
+  meas tran boost2_v find v(xdut.xint2.boost) at=62.5n
+else
+  echo "operating point not settled, no figures given"
+end
 .endc
 .end
