@@ -38,41 +38,70 @@ xload bit 0 cap_cmim w=3.6u l=3.6u
 
 .save v(bit) v(phi2) v(rst) v(vinfs) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.vcmi) v(xdut.x2p) v(xdut.x2n) v(vcm)
++ v(xdut.xint1.xcore.tail) v(xdut.xint2.xcore.tail) v(xdut.xbias.vres) v(vbg)
 .control
 set num_threads=1
 * Keep ngspice's default charge tolerance and the 0.5 ns step limit: a 50 fC tolerance cut the
 * run by a third but stopped the ss_hot run at vin_fs = 0 with 'timestep too small' on phi1.
 tran 0.1n 4.5645u 0 0.5n
-write mod_dc.raw v(bit) v(phi2) v(rst) v(vinfs) v(vdd) i(vdd)
-meas tran supply avg i(vdd) from=562.5n to=4.5625u
-let power = -supply*1e3*v(vdd)[0]
-echo "power_mw = $&power"
 
-* first integrator: output swing with the phase-2 kick, clocked common mode, and the
-* summing-node common mode 16 cycles after reset release
-meas tran x1p_high max v(xdut.x1p) from=562.5n to=4.5625u
-meas tran x1n_high max v(xdut.x1n) from=562.5n to=4.5625u
-meas tran x1p_low min v(xdut.x1p) from=562.5n to=4.5625u
-meas tran x1n_low min v(xdut.x1n) from=562.5n to=4.5625u
-let x1_high_v = x1p_high
-if x1n_high > x1p_high
-  let x1_high_v = x1n_high
+* operating point check at t = 0, as in the stress bench; a run that misses it writes no raw file
+* and prints no figures, so the post script fails too
+let passed = 0
+foreach stage 1 2
+  let outcm = (v(xdut.x{$stage}p)[0] + v(xdut.x{$stage}n)[0])/2 - v(vcm)[0]
+  let outdiff = v(xdut.x{$stage}p)[0] - v(xdut.x{$stage}n)[0]
+  let tailv = v(xdut.xint{$stage}.xcore.tail)[0]
+  echo "integrator $stage operating point: output cm $&outcm V from vcm, differential $&outdiff V, tail $&tailv V"
+  if abs(outcm) < 0.06 & abs(outdiff) < 0.005 & tailv > 0.08
+    let passed = passed + 1
+  end
 end
-let x1_low_v = x1p_low
-if x1n_low < x1p_low
-  let x1_low_v = x1n_low
+let regulation = v(xdut.xbias.vres)[0] - v(vbg)[0]
+let level = v(bit)[0]
+echo "bias generator operating point: vres $&regulation V from vbg; bit at $&level V"
+if abs(regulation) < 0.03
+  let passed = passed + 1
 end
-let x1_common = (v(xdut.x1p) + v(xdut.x1n))/2
-meas tran x1_cm_v avg x1_common from=562.5n to=4.5625u
-let sum_offset = (v(xdut.xint1.sump) + v(xdut.xint1.sumn))/2 - v(xdut.xint1.vcmi)
-meas tran sum_cm_release_v find sum_offset at=317.5n
-meas tran sum_cm_error_v avg sum_offset from=562.5n to=4.5625u
+if level < 0.1 | level > v(vdd)[0] - 0.1
+  let passed = passed + 1
+end
 
-* output common-mode error of both integrators against vcm while converting
-let x1_cm_offset = x1_common - v(vcm)
-let x2_cm_offset = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
-meas tran x1_cm_error_v avg x1_cm_offset from=562.5n to=4.5625u
-meas tran x2_cm_error_v avg x2_cm_offset from=562.5n to=4.5625u
-print x1_high_v x1_low_v
+if passed = 4
+  echo "op_ok = 1"
+  write mod_dc.raw v(bit) v(phi2) v(rst) v(vinfs) v(vdd) i(vdd)
+  meas tran supply avg i(vdd) from=562.5n to=4.5625u
+  let power = -supply*1e3*v(vdd)[0]
+  echo "power_mw = $&power"
+
+  * first integrator: output swing with the phase-2 kick, clocked common mode, and the
+  * summing-node common mode 16 cycles after reset release
+  meas tran x1p_high max v(xdut.x1p) from=562.5n to=4.5625u
+  meas tran x1n_high max v(xdut.x1n) from=562.5n to=4.5625u
+  meas tran x1p_low min v(xdut.x1p) from=562.5n to=4.5625u
+  meas tran x1n_low min v(xdut.x1n) from=562.5n to=4.5625u
+  let x1_high_v = x1p_high
+  if x1n_high > x1p_high
+    let x1_high_v = x1n_high
+  end
+  let x1_low_v = x1p_low
+  if x1n_low < x1p_low
+    let x1_low_v = x1n_low
+  end
+  let x1_common = (v(xdut.x1p) + v(xdut.x1n))/2
+  meas tran x1_cm_v avg x1_common from=562.5n to=4.5625u
+  let sum_offset = (v(xdut.xint1.sump) + v(xdut.xint1.sumn))/2 - v(xdut.xint1.vcmi)
+  meas tran sum_cm_release_v find sum_offset at=317.5n
+  meas tran sum_cm_error_v avg sum_offset from=562.5n to=4.5625u
+
+  * output common-mode error of both integrators against vcm while converting
+  let x1_cm_offset = x1_common - v(vcm)
+  let x2_cm_offset = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
+  meas tran x1_cm_error_v avg x1_cm_offset from=562.5n to=4.5625u
+  meas tran x2_cm_error_v avg x2_cm_offset from=562.5n to=4.5625u
+  print x1_high_v x1_low_v
+else
+  echo "operating point not settled, no figures given"
+end
 .endc
 .end
