@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 from kinota.bias_sim import production_code  # noqa: E402
 from kinota.bits import edges  # noqa: E402
 from kinota.ngspice import SimulationError, corner, run_deck  # noqa: E402
+from kinota.operating_point import (bias_misses, fallback_lines, integrator_misses,  # noqa: E402
+                                    logic_misses)
 from kinota.raw import RawFileError, read_raw  # noqa: E402
 from kinota.settle import held_step  # noqa: E402
 from kinota.trim import code_bits  # noqa: E402
@@ -80,9 +82,9 @@ xr2n crrn vcm p1a p1ab vdd 0 tgate wn=0.3u wp=0.6u
 .options method=gear
 .control
 set num_threads=1
-save v(x2p) v(x2n) v(phi2)
+save v(x2p) v(x2n) v(phi2) v(vcm) v(vdd) v(xint2.xcore.tail) v(xbias.vres) v(vbg) v(bit)
 tran 5p {stop}
-write settle.raw v(x2p) v(x2n) v(phi2)
+write settle.raw v(x2p) v(x2n) v(phi2) v(vcm) v(vdd) v(xint2.xcore.tail) v(xbias.vres) v(vbg) v(bit)
 .endc
 .end
 """
@@ -126,6 +128,18 @@ def x1_waveforms(vcm, starts):
     return pwl(points_p), pwl(points_n)
 
 
+def operating_point_misses(log_text, raw):
+    """Reasons why the run did not start from the circuit's operating point, or an empty list."""
+    misses = fallback_lines(log_text)
+    first = {name: raw[name][0] for name in ("v(x2p)", "v(x2n)", "v(xint2.xcore.tail)", "v(vcm)",
+                                             "v(xbias.vres)", "v(vbg)", "v(bit)", "v(vdd)")}
+    misses += integrator_misses("second integrator", first["v(x2p)"], first["v(x2n)"],
+                                first["v(xint2.xcore.tail)"], first["v(vcm)"])
+    misses += bias_misses(first["v(xbias.vres)"], first["v(vbg)"])
+    misses += logic_misses("bit", first["v(bit)"], first["v(vdd)"])
+    return misses
+
+
 def main():
     try:
         settings = corner()
@@ -139,8 +153,11 @@ def main():
                            trim=trim, phi1=phi1, phi2=phi2, hold=f"{HOLD * 1e9:g}",
                            x1p=x1p, x1n=x1n, up=STEP_CYCLES[0], down=STEP_CYCLES[1],
                            stop=f"{starts[-1] + 0.2e-9:.5e}")
-        run_deck(deck, settings["dir"], "settle")
+        log = run_deck(deck, settings["dir"], "settle")
         raw = read_raw(settings["dir"] / "settle.raw")
+        misses = operating_point_misses(log.read_text(errors="replace"), raw)
+        if misses:
+            raise SimulationError(f"operating point not settled: {'; '.join(misses)}")
 
         time = raw["time"]
         output = raw["v(x2p)"] - raw["v(x2n)"]
@@ -162,6 +179,7 @@ def main():
 
     # the step's size is checked, because a short step settles early and flatters the time
     step_error = max(abs(abs(step) / (C2 * X1_STEP) - 1) for step in steps)
+    print("op_ok = 1")
     print(f"time_ns = {max(times) * 1e9:.4f}")
     print(f"step_up_v = {steps[0]:.4f}")
     print(f"step_down_v = {steps[1]:.4f}")
