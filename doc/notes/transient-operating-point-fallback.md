@@ -1,4 +1,4 @@
-# AC benches on a transient operating point
+# Benches on a transient operating point
 
 When ngspice finds no operating point by gmin and source stepping, it falls back to a transient
 one without stopping (the kit notes warn of it). For the AC benches that is a wrong answer, not a
@@ -47,3 +47,67 @@ and the tail among the guesses converged at ss_cold but not at ff_cold.
 as before, to the printed digit. At ff_hot_low, `loops` now gives boost_n_pm 62.6, boost_p_pm
 87.2, cmfb_pm 106.4 and bias_pm 70.1 deg, and CM loop gain at 100 Hz of 10.0 dB (phase 2) and
 -0.2 dB (phase 1).
+
+## Transient benches
+
+`stress`, `mod_dc` and `settle` start the whole modulator, or the second integrator, from its
+operating point in reset and phase 1, and nothing checked that point. A transient fallback would
+leave the comparator's latch and the bias loop wherever its ramp put them, and the benches would
+print figures from that start.
+
+### Check
+
+Each of the three benches reads its nodes at t = 0, which is the operating point, and holds them
+to the windows of the AC benches, with one more for the latch:
+
+| node | window |
+|---|---|
+| output common mode of each OTA copy | within 60 mV of vcm |
+| output difference of each OTA copy | within 5 mV |
+| tail of each OTA copy (`xint1.xcore.tail`, `xint2.xcore.tail`) | above 80 mV |
+| vres of the bias generator | within 30 mV of vbg |
+| bit | within 0.1 V of a rail |
+
+`stress` and `mod_dc` print `op_ok = 1` and then their figures only when every window holds. `mod_dc`
+writes `mod_dc.raw` only then, so its post script fails as well. `settle.py` checks the same
+nodes of its second integrator from `settle.raw` and also refuses a log that reports a transient
+operating point. It prints `op_ok = 1` with its figures, or exits 1 and prints none. A failed
+operating point leaves no vectors or NaN, and a window never holds on those.
+
+At t = 0 every run sits well inside the windows. In `stress` the outputs are 10 to 35 mV above
+vcm and less than 0.1 nV apart, the tails are at 133 to 155 mV, vres is within 1.3 mV of vbg and
+bit within 0.8 mV of ground. Some runs reach their operating point by source stepping (`stress` at
+ss_hot and ff_hot, three of the fifteen `mod_dc` runs, `settle` at ff_hot), and none falls back to
+a transient one.
+
+### A nodeset cannot plant a wrong start
+
+The review of the drawn core (R29) asks for a copy of a transient deck with a misleading nodeset,
+which must fail. In reset and phase 1 every capacitor plate is switched to a driven node, and we
+found only one operating point there. ngspice releases a nodeset once its first pass is done, so
+the solver still reaches that point. We gave `stress` seven misleading nodesets at tt: the bias
+generator at zero current or reversed with both boost levels and vcmi at 0 V, the output pairs
+0.8 V apart, the first core's boosters inverted, the comparator's latch at mid-rail, and every
+OTA node of both cores at the wrong rail, with and without the bias generator at zero current.
+The last set was also run at ss_cold, ss_hot and ff_hot. Every run reached the same operating point as the clean deck,
+to the printed digit.
+
+The planted fault (`tests/faults/stress_outputs_apart.patch`, run by signoff against the
+`switch_stress` row) therefore holds the first integrator's outputs 0.3 V apart with an .ic. Without
+uic ngspice keeps an .ic through the operating point and releases it only when the transient
+starts, so the run begins from a converged but wrong point. The planted copy prints no figure at
+any of the five corners, and the row fails as unmeasured. With the check bypassed, the same copy
+would have printed max_device_v = 1.1763 V at tt against 1.1762 V clean and passed, so the check
+is what catches it. The check does not stop the transient, so the fault costs a whole `stress`
+run at each corner: 161 CPU-seconds for the five planted runs in `signoff sim` (139 for the clean
+deck at the same corners, on the same loaded machine), and 153 s on one core in signoff's own
+fault run.
+
+### Figures after the check
+
+Every figure of the three benches is unchanged at the five corners (`signoff sim` with `-j 3`,
+extracted core): `stress` max_device_v 1.176 (tt), 1.220 (ss_cold), 1.143 (ss_hot), 1.194
+(ff_cold) and 1.059 V (ff_hot), `settle` time_ns 3.957, 2.970, 3.917, 3.684 and 5.195 ns with
+step errors of 0.275 to 0.348 %, and every `mod_dc` figure in the README's results table (bit
+means, power, common-mode errors and bit levels) agrees with the recorded CI run of fae8aec to the
+printed digit. The new figure op_ok = 1 is printed in every run.
