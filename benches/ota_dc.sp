@@ -34,9 +34,8 @@ rs2 outn mid 10G
 ecm xcore.cmc 0 vol='v(mid) - v(vcm) + v(xcore.vbref)'
 
 * DC servo on the summing nodes through 1 GH, setting the differential output
-* The servo's drive is limited to 0.2 V, because an unlimited one sends the Newton steps of a far
-* first guess to gate voltages where the operating point ends in NaN (5 of 20 draws at ss_cold).
-* Near the solution it has the same gain of 20.
+* The drive is limited to 0.2 V between the summing nodes, because with a plain gain of 20 five of
+* 20 mismatch draws at ss_cold found no operating point. Near the solution the gain is still 20.
 .param vod=0
 vset vod 0 {vod}
 bsv sv 0 v='0.2*tanh(100*(v(vod) - v(outp) + v(outn)))'
