@@ -421,19 +421,22 @@ def build():
 
     # boost_n in one row beside the NMOS cascodes, so that its nodes stay next to the channel's top;
     # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
+    boost_n_size = {"mirror": (2000, 400), "tail": (5400, 500), "input": (4000, 130), "sink": (1400, 500),
+                    "cascode": (2400, 130)}
+
     def boost_n(i):
         return [ntap("vdd"),
-                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", *boost_n_size["mirror"], 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", *boost_n_size["mirror"], 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_t", *boost_n_size["tail"], 1, f"cs{i}n", "bp", "vdd"), "vdd"),
                 ptap(),
-                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
-                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
-                well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
+                n(f"bn{i}_ca", *boost_n_size["cascode"], 1, f"nc{i}n", "bcn", f"fa{i}n"),
+                n(f"bn{i}_sa", *boost_n_size["sink"], 1, f"fa{i}n", "ibias", "vss"),
+                well(p(f"bn{i}_a", *boost_n_size["input"], 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
                 ntap(f"cs{i}n"),
-                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n"),
-                n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
-                n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
+                well(p(f"bn{i}_b", *boost_n_size["input"], 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n"),
+                n(f"bn{i}_sb", *boost_n_size["sink"], 1, f"fb{i}n", "ibias", "vss"),
+                n(f"bn{i}_cb", *boost_n_size["cascode"], 1, f"gn{i}", "bcn", f"fb{i}n"),
                 ptap()]
 
     # stack: loads and cascodes interdigitated, input pair ABBA with dummies
@@ -474,11 +477,10 @@ def build():
     references_p = [ntap("vdd"),
                     well(p("bpd", 6000, 500, 1, "bp", "bp", "vdd"), "vdd"),
                     well(p("rp", 6000, 500, 1, "vcmi", "bp", "vdd"), "vdd"),
-                    well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
                     well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
                     well(p("vr", 6500, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
-                    well(p("cpd", 1000, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
+                    well(p("cpd", 2200, 1000, 1, "bcp", "bcp", "vdd"), "vdd"),
                     well(p("tp", 6000, 500, 1, "tm", "bp", "vdd"), "vdd"),
                     ntap("vdd"),
                     well(p("tc", 6000, 500, 1, "tg", "bcp", "tm"), "tm"),
@@ -495,8 +497,10 @@ def build():
                           n("cnd", 2000, 500, 1, "bcs", "bcs", "vss"),
                           n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
                           ptap()]
-    resistors_refn = [resistor(kit, "nr", 54800, "refn", "vss")]
-    resistors_tail = [resistor(kit, "rt", 30000, "rtail", "vss"), resistor(kit, "pr", 28100, "vdd", "refp")]
+    # refn divider from vcmo into rtail, and the tail and boost_p resistors
+    resistors_divider = [resistor(kit, "na", 134000, "refn", "vcmo")]
+    resistors_short = [resistor(kit, "nb", 66000, "refn", "rtail"), resistor(kit, "rt", 21500, "rtail", "vss"),
+                       resistor(kit, "pr", 28100, "vdd", "refp")]
 
     # CMFB: each transmission gate's NMOS sits under its PMOS, and the plate switches beside their capacitors
     switches = [("an", "vcmo", "p1"), ("an", "outn", "p2"), ("cbn", "vbref", "p1"), ("cbn", "cmc", "p2"),
@@ -527,13 +531,15 @@ def build():
               ["outn"], ["outp"], ["vss"], ["bp"], ["refn"], ["bcn"], ["ibias"], ["xn1"], ["xn2"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
         Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
-             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
+             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
               ["inp"], ["inn"], ["nb"], ["bcs"], ["ibias"], ["refp"], ["rtail"], ["vss"]]),
-        Band("resistors", Row([], resistors_refn, []), Row([], resistors_tail, []),
-             [["refn"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
+        Band("resistors", Row([], resistors_divider, []), Row([], resistors_short, []),
+             [["refn"], ["vcmo"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
     ]
 
-    stack = max(run_width(row.center) for band in bands for row in (band.upper, band.lower) if row and row.center)
+    # the resistors span the whole core, so they do not set the stack's width
+    stack = max(run_width(row.center) for band in bands if band.name != "resistors"
+                for row in (band.upper, band.lower) if row and row.center)
     drawing = Drawing(stack)
     y = 0
     for band in bands:
@@ -583,7 +589,7 @@ def wire(drawing):
 
     # supplies and bias lines on the edge spines, the innermost first
     left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi", "rtail"]
-    right = ["vss", "vdd", "bcp", "refp", "vbref"]
+    right = ["vss", "vdd", "bcp", "refp", "vbref", "vcmo"]
     x = device_left - 1500
     for net in left:
         width = POWER_TRUNK if net in POWER else TRACK
