@@ -148,8 +148,8 @@ def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
     for x0, y0, x1, _ in strips[0::2]:
         boxes.append(box(METAL1, x0, COMB_TOP, x1, y0 + 100))
 
-    # drain bus over the active
-    drain_y = snap(finger / 2)
+    # drain bus across the active, kept near the channel side so that tall fingers get short drain stubs
+    drain_y = min(snap(finger / 2), 500)
     boxes.append(box(METAL2, left + 100, drain_y - 150, right - 100, drain_y + 150))
     # drain strips widened to take Via1, and long enough for M1.d on short fingers
     for x0, _, x1, _ in strips[1::2]:
@@ -421,8 +421,8 @@ def build():
 
     # boost_n in one row beside the NMOS cascodes, so that its nodes stay next to the channel's top;
     # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
-    boost_n_size = {"mirror": (2000, 400), "tail": (5400, 500), "input": (4000, 130), "sink": (1400, 500),
-                    "cascode": (2400, 130)}
+    boost_n_size = {"mirror": (4000, 500), "tail": (3600, 500), "input": (8000, 130), "sink": (1600, 500),
+                    "cascode": (4000, 130)}
 
     def boost_n(i):
         return [ntap("vdd"),
@@ -498,8 +498,8 @@ def build():
                           n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
                           ptap()]
     # refn divider from vcmo into rtail, and the tail and boost_p resistors
-    resistors_divider = [resistor(kit, "na", 134000, "refn", "vcmo")]
-    resistors_short = [resistor(kit, "nb", 66000, "refn", "rtail"), resistor(kit, "rt", 21500, "rtail", "vss"),
+    resistors_divider = [resistor(kit, "na", 140000, "refn", "vcmo")]
+    resistors_short = [resistor(kit, "nb", 60000, "refn", "rtail"), resistor(kit, "rt", 21500, "rtail", "vss"),
                        resistor(kit, "pr", 28100, "vdd", "refp")]
 
     # CMFB: each transmission gate's NMOS sits under its PMOS, and the plate switches beside their capacitors
