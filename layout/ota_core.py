@@ -200,8 +200,7 @@ def resistor(kit, name, length, first, second):
     width = max(x for _, points in turned for x, _ in points)
     piece = Piece(name, "passive", turned, left=0, right=width, height=700)
     ends = [pads[0], pads[-1]]
-    # the rotation puts the PCell's first contact (its pin 1) on the right
-    for net, (x0, y0, x1, y1) in zip((second, first), ends):
+    for net, (x0, y0, x1, y1) in zip((first, second), ends):
         x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
         via_stack(piece, x, y)
         piece.stubs.append((net, x, y))
@@ -588,8 +587,8 @@ def wire(drawing):
             trunk_x[net].append((sign * (drawing.stack // 2 + 800 + number * (TRACK + SPACE)), TRACK))
 
     # supplies and bias lines on the edge spines, the innermost first
-    left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi", "rtail"]
-    right = ["vss", "vdd", "bcp", "refp", "vbref", "vcmo"]
+    left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi"]
+    right = ["vss", "vdd", "bcp", "refp", "vbref", "rtail", "vcmo"]
     x = device_left - 1500
     for net in left:
         width = POWER_TRUNK if net in POWER else TRACK
