@@ -517,10 +517,12 @@ def build():
     capacitors_p = [capacitor(kit, "ccp", 6300, "outp", "cmc"), capacitor(kit, "csp", 3650, "ap", "cbp")]
     capacitor_vcmi = [capacitor(kit, "cv", 18000, "vcmi", "vss")]
 
+    # vcmo and vbref run on to the right spine, so they stay off the tracks beside an and ap, where
+    # they would add several fF to ap and none to an
     bands = [
         Band("cmfb", Row(capacitors_n, switches_p, capacitors_p), Row([], switches_n, []),
-             [["vdd"], ["p1b"], ["p2b"], ["rsb"], ["cbn", "cbp"], ["an", "ap"], ["vcmo"], ["vbref"], ["cmc"],
-              ["outn", "outp"], ["p1"], ["p2"], ["rs"], ["vss"]]),
+             [["vdd"], ["vcmo"], ["p1b"], ["p2b"], ["rsb"], ["cbn", "cbp"], ["an", "ap"], ["rs"], ["vbref"], ["cmc"],
+              ["outn", "outp"], ["p1"], ["p2"], ["vss"]]),
         Band("load", Row(boost_p_pmos(1), loads, mirror(boost_p_pmos(2))),
              Row(boost_p_nmos(1), cascodes_p, mirror(boost_p_nmos(2))),
              [["vdd"], ["bp"], ["bcp"], ["cmc"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"], ["xp1"],
