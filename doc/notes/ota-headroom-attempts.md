@@ -321,3 +321,151 @@ The shares and 66 dB at ss_hot therefore need a boost_n with more gain at the sa
 example a cascoded mirror, or more current with longer devices), and an output common mode that
 rises with vdd at ff_hot without falling at ss_cold. After three attempts the shares stay out of
 reach of the present booster and CMFB reference.
+
+## Attempt 4: refn from a vcmo divider, boost_n sinks above its tail
+
+This attempt builds the plan in "OTA stack, fourth attempt: plan" after its design review. We
+kept the plan's references and changed its boost_n, because the review found that the planned
+tail (8.7 uA) carries more than each sink (6.2 uA). On a large step the pair then steers more
+current into one fold than its sink takes, the cascode on that side cuts off and the boost loop
+opens until the fold recovers. Every figure below is from the schematic. The rows were run with
+`signoff sim signoff/kinota.toml BENCH --corner CORNERS --schematic -j 3` (ota_dc without
+`--corner`, so with its 20 draws, and once more with `--corner ff_hot --at vdd=1.08 --samples 20`),
+and the crossing with `signoff sim crossings/kinota.toml loops ota_ac settle --corner ff_hot_low
+--schematic`. The layout was not drawn or extracted.
+
+### What was changed
+
+| device | before | now | reason |
+|---|---|---|---|
+| ota xnp | PMOS 6/0.5 um from bp into refn | removed | refn no longer copies bp |
+| ota xnr | rppd 0.5/54.8 um, refn to vss | xna 0.5/140 um (vcmo to refn), xnb 0.5/60 um (refn to rtail) | refn = rtail + 0.3 (vcmo - rtail), so it carries no trimmed current |
+| ota xrt | rppd 0.5/30 um | 0.5/21.5 um | carries the divider's current as well as the replica's |
+| ota xcpd | PMOS 1/1 um | 2.2/1 um | bcp higher, for boost_p at ff, 100 C, 1.08 V |
+| boost_n xa, xb | PMOS 4/0.13 um | 8/0.13 um | input gm at the same 3 uA |
+| boost_n xsa, xsb | NMOS 1.5/0.5 um | 1.6/0.5 um | each sink 1.13 to 1.22 times the tail over the corners |
+
+The tail xt (3.6/0.5 um), the cascodes xca and xcb (4/0.13 um) and the mirror xma and xmb
+(4/0.5 um) stay as they were. The `ota` block gains vcmo as a port, `ota_core` passes its own
+vcmo, and `loops` passes vcm to its two copies of `ota`.
+
+### boost_n
+
+With the sinks above the tail, the branch current can no longer be cut to raise boost_n's gain,
+so the gain must come from lower output conductance per microampere, which means a longer mirror.
+The mirror's gate pole then slows the boost loop, and ff_hot pays for it first. We compared the
+variants below with copies of the cells outside cells/ and the same decks and corner models
+(nominal devices, schematic). Settling was measured with a copy of the settle bench that also
+records both folding nodes of each boost_n in the second integrator.
+
+| boost_n variant | refn divider (um) | lowest sink/tail | gain_db ss_hot | settle ss_cold (ns) | settle ff_hot (ns) | largest fold rise at ss_cold |
+|---|---|---|---|---|---|---|
+| plan: tail 5.4/0.5, sinks 1.4/0.5, cascodes 2.4/0.13, mirror 2/0.4 | 134/66 | 0.68 | 70.6 | 4.76 | 4.38 | 87 mV |
+| before: tail 3.6/0.5, sinks 1.5/0.5, mirror 4/0.5 | 134/66 | 1.06 | 67.0 | 3.09 | 4.83 | 26 mV |
+| sinks 1.55, mirror 4/0.7 | 140/60 | 1.10 | 67.4 | 3.79 | 5.73 | 25 mV |
+| sinks 1.55, mirror 5/0.8 | 134/66 | 1.10 | 67.6 | 4.21 | 6.28 | 25 mV |
+| sinks 1.6, mirror 6/1.0 | 134/66 | 1.14 | 67.8 | 4.83 | | 24 mV |
+| sinks 1.6, inputs 8/0.13, mirror 3/0.4 | 140/60 | 1.13 | 66.2 | | 4.20 | |
+| built: sinks 1.6, inputs 8/0.13, mirror 4/0.5 | 140/60 | 1.13 | 66.9 | 2.96 | 4.74 | 26 mV |
+| sinks 1.6, inputs 16/0.26, mirror 4/0.5 | 140/60 | 1.13 | 67.6 | 5.04 | 4.60 | |
+
+At ff_hot the plan's cell lifts a fold by 61 mV and the built cell by 18 mV. The planned
+cell settles at ss_cold in 4.76 ns here against the plan's 4.87 ns, because the copies now carry
+junction areas that match their widths. The wider input devices give about 0.55 dB at ss_hot.
+Inputs of 16/0.26 um give 0.7 dB more (lowest of 20 draws at ss_hot 66.0 dB), but they slow
+the step at ss_cold to 5.04 ns, so they were left out.
+A lower refn (divider 140/60 instead of 134/66) gives the NMOS cascode more of the headroom,
+which is where the gain at ss_hot follows (66.4, 66.9 and 67.1 dB mean over 20 draws for
+xnb at 72, 66 and 60 um with a 5/0.8 um mirror and 4 um inputs).
+
+### Results
+
+`ota_dc`, nominal and over seeds 1 to 20, with the margins (Vds - Vdsat, mV) of the tail, the
+pair, the NMOS cascode and the PMOS cascode. Draws are given as lowest, mean and highest.
+
+| corner | gain_db nominal | gain_db draws | draws with a value | tail | pair | NMOS cascode | PMOS cascode |
+|---|---|---|---|---|---|---|---|
+| tt | 72.9 | 71.8, 72.7, 73.2 | 20 | 24 (28) | 17 (13) | 82 (72) | 152 (143) |
+| ss_cold | 71.7 | 69.8, 71.3, 72.1 | 14 | 43 (47) | 34 (30) | 99 (87) | 71 (64) |
+| ss_hot | 66.9 | 65.4, 66.6, 67.4 | 20 | 4 (7) | -5 (-8) | 61 (51) | 16 (8) |
+| ff_cold | 77.0 | 76.0, 76.9, 77.4 | 20 | 37 (41) | 31 (27) | 99 (89) | 282 (273) |
+| ff_hot | 70.9 | 70.2, 70.9, 71.6 | 20 | -3 (0) | -8 (-12) | 62 (53) | 227 (219) |
+| ff, 100 C, 1.08 V | 67.6 | 66.5, 67.4, 68.0 | 20 | -7 (-4) | -10 (-14) | 59 (50) | 14 (6) |
+
+Margins are nominal, with the mean of the draws in parentheses. The nominal NMOS cascode margin
+sits near the top of its draws at every corner, about 10 mV above their mean.
+
+For comparison, the cells before this attempt (commit 6e6f48f) were run with the same deck,
+corner models and seeds on the schematic, through the copies rather than `signoff sim`:
+
+| corner | gain_db nominal | gain_db draws | draws under 66 dB | tail | pair | NMOS cascode | PMOS cascode |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 66.6 | 63.1, 65.7, 67.4 | 10 | 4 (9) | 14 (11) | 40 (26) | 17 (5) |
+| ff, 100 C, 1.08 V | 64.0 | 62.5, 63.9, 65.5 | 20 | -17 (-13) | -18 (-21) | 78 (64) | -10 (-20) |
+
+So the change takes the lowest draw up by 2.3 dB at ss_hot and 4.0 dB at ff, 100 C, 1.08 V, and
+narrows the spread of the NMOS cascode's margin from 102 to 27 mV at ss_hot.
+
+The other rows (the last column is the crossing ff, 100 C, 1.08 V):
+
+| bench | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff, 100 C, 1.08 V |
+|---|---|---|---|---|---|---|---|
+| settle | time_ns | 3.89 | 2.96 | 3.84 | 3.52 | 4.74 | 4.89 |
+| settle | step_error_pct | 0.26 | 0.28 | 0.31 | 0.23 | 0.27 | 0.30 |
+| ota_ac | pm_deg | 81.3 | 80.7 | 81.7 | 81.8 | 82.2 | 83.0 |
+| loops | boost_n_pm_deg | 53.9 | 54.6 | 56.7 | 51.9 | 55.4 | 57.2 |
+| loops | boost_p_pm_deg | 71.2 | 75.4 | 75.3 | 66.8 | 69.0 | 73.9 |
+| loops | cmfb_pm_deg | 99.9 | 92.2 | 99.5 | 100.8 | 106.5 | 105.9 |
+| loops | bias_pm_deg | 64.8 | 61.3 | 69.8 | 60.8 | 69.1 | 70.1 |
+| loops | cmfb_lf_gain_db_phase2 | 31.4 | 40.7 | 29.7 | 30.4 | 10.3 | 10.5 |
+| loops | cmfb_lf_gain_db_phase1 | 27.5 | 38.0 | 26.9 | 24.2 | 0.6 | 0.4 |
+| stress | max_device_v | 1.185 | 1.236 | 1.160 | 1.193 | 1.065 | not run |
+
+In earlier side-by-side runs on this machine (attempt 3 and the plan), the cells before this
+attempt settled in 4.01, 3.08, 4.01, 3.71 and 5.03 ns and gave 57.9 to 62.8 deg of boost_n
+margin, so the wider boost_n inputs cost 6 deg at ff_cold and settling improves at every
+corner. No run of `loops`, `ota_ac`, `settle` or `stress`
+fell back on a transient operating point. `stress` needed source stepping at ss_hot and ff_hot.
+
+`settle` was also run in a few mismatch draws (copies, same script and corner models, schematic).
+At ff_hot seeds 1, 2 and 3 settle in 4.60, 4.79 and 4.99 ns with step errors of 1.62, 0.24 and
+0.94 %, and at ss_cold seed 1 settles in 2.89 ns with 1.18 %. The cells before this attempt give
+4.65 ns and 1.11 % in ff_hot seed 1. Wherever the error approaches 1 %, the up step is 3 to 7 mV
+smaller than the down step, so the error is an offset between the two steps as much as a short
+step.
+The settle_step row is judged at nominal only.
+
+`ota_offset` over seeds 1 to 20 gives -2.7 to +5.7 mV at tt and -2.5 to +6.4 mV at ss_hot. The
+largest is seed 14 at both corners. In that draw the cells before this attempt give +4.1 and
++4.5 mV, and the new cells with an ideal boost_n (a gain of 3000) +4.1 mV at ss_hot. boost_n's
+own sizes and the divider ratio move it by less than 0.4 mV (6.0 to 6.4 mV for larger sinks or
+inputs, a longer mirror or another ratio). It is not boost_n's own offset either: 1 mV in series
+with one boost_n's refn moves the input offset by 0.10 mV at tt and 0.13 mV at ss_hot, and by
+0.10 and 0.12 mV with the cells before this attempt.
+
+`mod_dc` at tt with vin_fs = 0.5 gives 1.343 mW (1.391 mW on the second attempt's version) and a
+mean error of 0 FS. Each core loses the 10 uA of xnp, and the divider draws its current from vcm.
+
+### What holds and what does not
+
+Settling, every phase margin, the switch stress, the power and the gain at ff, 100 C, 1.08 V hold,
+with at least 0.6 ns of room under 5.5 ns at the nominal corners. The following are missed on
+the schematic:
+
+- Two of the 20 draws at ss_hot stay under 66 dB (seed 13 at 65.4 dB, seed 16 at 65.9 dB). In
+  seed 13 the pair sits 24 mV below its Vdsat. Without more DC gain in boost_n at the same speed
+  (the mirror is the limit, see the table above), the lowest draw at ss_hot stays 0.6 dB under
+  66 dB and 2.6 dB under the 68 dB we aim for.
+- Six of the 20 draws at ss_cold (seeds 4, 6, 7, 10, 16 and 20) find no operating point in
+  `ota_dc`. In seed 4 the `op` of the first output point converges, but the AC analysis's own
+  operating point fails at the tail node and the deck prints 46.8 dB. The row is therefore not
+  measured at ss_cold. The review of the drawn core (R29) found the same failure in 5 of 20 draws
+  with the cells before this attempt.
+- ota_offset reaches +6.4 mV at ss_hot in seed 14, against the limit of 6 mV.
+- Under mismatch the settle step is off by more than 1 % in two of the four draws run (1.62 % at
+  ff_hot seed 1, 1.18 % at ss_cold seed 1), as it is with the cells before this attempt.
+- The stack shares are still missed at ss_hot and ff_hot (stack_margin_v -19.6 and -23.4 mV
+  nominal), so the divider does not close them.
+
+The next attempt should raise boost_n's DC gain without a slower mirror gate, and find where the
+extra offset of seed 14 comes from, since it appears only with the divider and a real boost_n.

@@ -101,3 +101,15 @@ We expect the extraction to add about 0.2 ns at ff_hot, as it does today (5.03 t
 - boost_n cascodes at 0.2 um give 0.5 dB less, and cascodes 1.2 um wide 1 deg less margin.
 - boost_n at a 6 uA tail with a halved branch gives 70.3 dB at ss_hot but settles in 5.19 to
   5.29 ns there.
+
+## After review
+
+The design review found that the planned boost_n tail (8.7 uA) carries more than each sink
+(6.2 uA), so the fold overloads on the settle step's input error and the boost loop opens for a
+while. It also asked for the nominal and the mean of the draws from one bench on one netlist,
+with the cells before the change run on the same seeds, and for every loop margin at the five
+corners and at ff, 100 C, 1.08 V. The build keeps the divider, xrt and xcpd, with the divider at
+140/60 um instead of 134/66 um, and keeps boost_n's tail, cascodes and mirror. Its sinks now carry
+1.13 to 1.22 times the tail, and its inputs are 8/0.13 um. The boost_n gain of this plan is not
+reached that way. The figures and the rows that are still missed are in "OTA gain at ss_hot:
+attempts so far", section "Attempt 4".
