@@ -1,5 +1,5 @@
 * Telescopic OTA stack with its replica and local bias
-.subckt ota inp inn outp outn cmc gn1 gn2 gp1 gp2 xn1 xn2 xp1 xp2 tail vcmi refn refp vbref bp bcn bcp ibias vcmo vdd vss
+.subckt ota inp inn outp outn cmc gn1 gn2 gp1 gp2 xn1 xn2 xp1 xp2 tail vcmi refn refp vbref bp bcn bcp ibias vdd vss
 
 * main stack
 xtail tail tg vss vss sg13_lv_nmos w=240u l=0.5u ng=48 ad=45.6p as=47.1p pd=258.24u ps=268.84u  ; 1 uA/um keeps Vdsat near its 0.15 V floor at 100 C
@@ -30,13 +30,12 @@ xtd td tg vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21
 * input common mode: replica input device over a resistor
 xrp vcmi bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xri vcmi vcmi rtail vss sg13_lv_nmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; input density, 10 uA
-xrt rtail vss vss rppd w=0.5u l=21.5u  ; carries the refn divider as well as the replica
+xrt rtail vss vss rppd w=0.5u l=30u  ; tail drain at 0.17 V, 20 mV over its Vdsat at 100 C
 xcv vcmi vss cap_cmim w=18u l=18u ; 0.5 pF holds vcmi against switch kicks
 
 * boost_n reference
-* refn divides vcmo down to the tail drain, so the pair follows the tail and refn carries no trimmed current
-xna vcmo refn vss rppd w=0.5u l=140u
-xnb refn rtail vss rppd w=0.5u l=60u  ; 0.3 of the way, for the NMOS cascode at ss_hot
+xnp refn bp vdd vdd sg13_lv_pmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnr refn vss vss rppd w=0.5u l=54.8u  ; 0.34 V, shared between the pair and the NMOS cascode
 
 * boost_p reference
 xpr vdd refp vss rppd w=0.5u l=28.1u  ; 0.19 V below vdd, the load's Vdsat plus its share at ss_hot

@@ -148,8 +148,8 @@ def mos(kit, name, kind, finger, length, fingers, drain, gate, source):
     for x0, y0, x1, _ in strips[0::2]:
         boxes.append(box(METAL1, x0, COMB_TOP, x1, y0 + 100))
 
-    # drain bus across the active, kept near the channel side so that tall fingers get short drain stubs
-    drain_y = min(snap(finger / 2), 500)
+    # drain bus over the active
+    drain_y = snap(finger / 2)
     boxes.append(box(METAL2, left + 100, drain_y - 150, right - 100, drain_y + 150))
     # drain strips widened to take Via1, and long enough for M1.d on short fingers
     for x0, _, x1, _ in strips[1::2]:
@@ -200,7 +200,8 @@ def resistor(kit, name, length, first, second):
     width = max(x for _, points in turned for x, _ in points)
     piece = Piece(name, "passive", turned, left=0, right=width, height=700)
     ends = [pads[0], pads[-1]]
-    for net, (x0, y0, x1, y1) in zip((first, second), ends):
+    # the rotation puts the PCell's first contact (its pin 1) on the right
+    for net, (x0, y0, x1, y1) in zip((second, first), ends):
         x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
         via_stack(piece, x, y)
         piece.stubs.append((net, x, y))
@@ -420,22 +421,19 @@ def build():
 
     # boost_n in one row beside the NMOS cascodes, so that its nodes stay next to the channel's top;
     # the fold, mirror and tail nodes are the ones the settle step is most sensitive to
-    boost_n_size = {"mirror": (4000, 500), "tail": (3600, 500), "input": (8000, 130), "sink": (1600, 500),
-                    "cascode": (4000, 130)}
-
     def boost_n(i):
         return [ntap("vdd"),
-                well(p(f"bn{i}_ma", *boost_n_size["mirror"], 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_mb", *boost_n_size["mirror"], 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
-                well(p(f"bn{i}_t", *boost_n_size["tail"], 1, f"cs{i}n", "bp", "vdd"), "vdd"),
+                well(p(f"bn{i}_ma", 4000, 500, 1, f"nc{i}n", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_mb", 4000, 500, 1, f"gn{i}", f"nc{i}n", "vdd"), "vdd"),
+                well(p(f"bn{i}_t", 3600, 500, 1, f"cs{i}n", "bp", "vdd"), "vdd"),
                 ptap(),
-                n(f"bn{i}_ca", *boost_n_size["cascode"], 1, f"nc{i}n", "bcn", f"fa{i}n"),
-                n(f"bn{i}_sa", *boost_n_size["sink"], 1, f"fa{i}n", "ibias", "vss"),
-                well(p(f"bn{i}_a", *boost_n_size["input"], 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
+                n(f"bn{i}_ca", 4000, 130, 1, f"nc{i}n", "bcn", f"fa{i}n"),
+                n(f"bn{i}_sa", 1500, 500, 1, f"fa{i}n", "ibias", "vss"),
+                well(p(f"bn{i}_a", 4000, 130, 1, f"fa{i}n", "refn", f"cs{i}n"), f"cs{i}n"),
                 ntap(f"cs{i}n"),
-                well(p(f"bn{i}_b", *boost_n_size["input"], 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n"),
-                n(f"bn{i}_sb", *boost_n_size["sink"], 1, f"fb{i}n", "ibias", "vss"),
-                n(f"bn{i}_cb", *boost_n_size["cascode"], 1, f"gn{i}", "bcn", f"fb{i}n"),
+                well(p(f"bn{i}_b", 4000, 130, 1, f"fb{i}n", f"xn{i}", f"cs{i}n"), f"cs{i}n"),
+                n(f"bn{i}_sb", 1500, 500, 1, f"fb{i}n", "ibias", "vss"),
+                n(f"bn{i}_cb", 4000, 130, 1, f"gn{i}", "bcn", f"fb{i}n"),
                 ptap()]
 
     # stack: loads and cascodes interdigitated, input pair ABBA with dummies
@@ -476,6 +474,7 @@ def build():
     references_p = [ntap("vdd"),
                     well(p("bpd", 6000, 500, 1, "bp", "bp", "vdd"), "vdd"),
                     well(p("rp", 6000, 500, 1, "vcmi", "bp", "vdd"), "vdd"),
+                    well(p("np", 6000, 500, 1, "refn", "bp", "vdd"), "vdd"),
                     well(p("cnp", 6000, 500, 1, "bcn", "bp", "vdd"), "vdd"),
                     well(p("cns", 150, 5000, 1, "bcn", "vss", "vdd"), "vdd"),
                     well(p("vr", 6500, 300, 2, "vbref", "vbref", "vdd"), "vdd"),
@@ -496,10 +495,8 @@ def build():
                           n("cnd", 2000, 500, 1, "bcs", "bcs", "vss"),
                           n("ri", 5000, 200, 1, "vcmi", "vcmi", "rtail"),
                           ptap()]
-    # refn divider from vcmo into rtail, and the tail and boost_p resistors
-    resistors_divider = [resistor(kit, "na", 140000, "refn", "vcmo")]
-    resistors_short = [resistor(kit, "nb", 60000, "refn", "rtail"), resistor(kit, "rt", 21500, "rtail", "vss"),
-                       resistor(kit, "pr", 28100, "vdd", "refp")]
+    resistors_refn = [resistor(kit, "nr", 54800, "refn", "vss")]
+    resistors_tail = [resistor(kit, "rt", 30000, "rtail", "vss"), resistor(kit, "pr", 28100, "vdd", "refp")]
 
     # CMFB: each transmission gate's NMOS sits under its PMOS, and the plate switches beside their capacitors
     switches = [("an", "vcmo", "p1"), ("an", "outn", "p2"), ("cbn", "vbref", "p1"), ("cbn", "cmc", "p2"),
@@ -517,12 +514,10 @@ def build():
     capacitors_p = [capacitor(kit, "ccp", 6300, "outp", "cmc"), capacitor(kit, "csp", 3650, "ap", "cbp")]
     capacitor_vcmi = [capacitor(kit, "cv", 18000, "vcmi", "vss")]
 
-    # vcmo and vbref run on to the right spine, so they stay off the tracks beside an and ap, where
-    # they would add several fF to ap and none to an
     bands = [
         Band("cmfb", Row(capacitors_n, switches_p, capacitors_p), Row([], switches_n, []),
-             [["vdd"], ["vcmo"], ["p1b"], ["p2b"], ["rsb"], ["cbn", "cbp"], ["an", "ap"], ["rs"], ["vbref"], ["cmc"],
-              ["outn", "outp"], ["p1"], ["p2"], ["vss"]]),
+             [["vdd"], ["p1b"], ["p2b"], ["rsb"], ["cbn", "cbp"], ["an", "ap"], ["vcmo"], ["vbref"], ["cmc"],
+              ["outn", "outp"], ["p1"], ["p2"], ["rs"], ["vss"]]),
         Band("load", Row(boost_p_pmos(1), loads, mirror(boost_p_pmos(2))),
              Row(boost_p_nmos(1), cascodes_p, mirror(boost_p_nmos(2))),
              [["vdd"], ["bp"], ["bcp"], ["cmc"], ["fa1p", "fa2p"], ["fb1p", "fb2p"], ["nc1p", "nc2p"], ["xp1"],
@@ -532,15 +527,13 @@ def build():
               ["outn"], ["outp"], ["vss"], ["bp"], ["refn"], ["bcn"], ["ibias"], ["xn1"], ["xn2"], ["inp"], ["inn"],
               ["tail"], ["vss:lower"]]),
         Band("tail", Row(capacitor_vcmi, references_p, []), Row(references_n_left, tails, references_n_right),
-             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
+             [["vdd"], ["bp"], ["bcp"], ["tm"], ["bcn"], ["refn"], ["vcmi"], ["vbref"], ["tg"], ["td"], ["tail"],
               ["inp"], ["inn"], ["nb"], ["bcs"], ["ibias"], ["refp"], ["rtail"], ["vss"]]),
-        Band("resistors", Row([], resistors_divider, []), Row([], resistors_short, []),
-             [["refn"], ["vcmo"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
+        Band("resistors", Row([], resistors_refn, []), Row([], resistors_tail, []),
+             [["refn"], ["vss"], ["rtail"], ["refp"], ["vdd"]]),
     ]
 
-    # the resistors span the whole core, so they do not set the stack's width
-    stack = max(run_width(row.center) for band in bands if band.name != "resistors"
-                for row in (band.upper, band.lower) if row and row.center)
+    stack = max(run_width(row.center) for band in bands for row in (band.upper, band.lower) if row and row.center)
     drawing = Drawing(stack)
     y = 0
     for band in bands:
@@ -589,8 +582,8 @@ def wire(drawing):
             trunk_x[net].append((sign * (drawing.stack // 2 + 800 + number * (TRACK + SPACE)), TRACK))
 
     # supplies and bias lines on the edge spines, the innermost first
-    left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi"]
-    right = ["vss", "vdd", "bcp", "refp", "vbref", "rtail", "vcmo"]
+    left = ["vss", "vdd", "ibias", "bp", "bcn", "refn", "vcmi", "rtail"]
+    right = ["vss", "vdd", "bcp", "refp", "vbref"]
     x = device_left - 1500
     for net in left:
         width = POWER_TRUNK if net in POWER else TRACK

@@ -97,38 +97,3 @@ to spare:
 The gain of the same extraction (`signoff run signoff/ota_core.toml`) is 66.6 dB at ss_hot,
 within 0.6 dB of the 66 dB limit, so a faster boost_n that gives up any of its gain would have
 to find it elsewhere.
-
-## Fourth stack
-
-The fourth stack (doc/notes/ota-stack-plan.md, with the cells as committed) widens boost_n's
-input devices to 8/0.13 um and its sinks to 1.6/0.5 um, and takes refn from a divider on vcmo.
-Commit c339e81 draws it with boost_n in the same order and on the same tracks as before. The
-8 um fingers of xa and xb have longer source, drain and gate strips, so every drain bus now lies
-within 0.5 um of the active's channel side, which took about 0.4 fF off fa and fb and 0.2 to
-0.5 fF off nc and gn. We also tried three other orders of the boost_n tracks, two with the tail
-node above fb and one with it right under vdd, and each gave 1.2 to 2.4 fF more over the eight
-nodes.
-
-| Nets | bd91726 (fF) | c339e81 (fF) |
-|---|---|---|
-| xbn1_fa, xbn2_fa | 5.5, 4.5 | 6.0, 5.0 |
-| xbn1_fb, xbn2_fb | 4.6, 5.3 | 5.1, 5.8 |
-| xbn1_nc, xbn2_nc | 6.4, 6.3 | 6.2, 5.9 |
-| xbn1_cs, xbn2_cs | 8.3, 7.5 | 9.7, 8.9 |
-| gn1, gn2 | 16.6, 16.2 | 16.1, 15.7 |
-| whole core (ota_core.wiring_fF) | 1118 | 1122 |
-
-The tail nodes gain the most, 1.4 fF each, from the longer strips of the two input devices.
-The extracted settle step of c339e81 with the committed cells
-(`signoff sim -j 3 signoff/kinota.toml settle`) meets the 5.5 ns limit at every corner:
-
-| Corner | settle, extracted (ns) | Step error (%) |
-|---|---|---|
-| tt | 3.93 | 0.33 |
-| ss_cold | 4.94 | 0.34 |
-| ss_hot | 4.64 | 0.37 |
-| ff_cold | 3.56 | 0.31 |
-| ff_hot | 4.85 | 0.34 |
-
-The stack changed together with the drawing, so these figures do not separate the two. The
-settle step was not run on the schematic of the new cells, and mismatch was not simulated.
