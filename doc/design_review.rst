@@ -223,6 +223,48 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        (``doc/notes/transient-operating-point-fallback.md``).
      - ``ota_pm`` (R5 figures) and the ``loops`` rows converge by gmin stepping at every corner
        and crossing run; ``doc/crossings.md`` has the ``loops`` figures at ff, 100 C, 1.08 V.
+   * - R28
+     - ``make modulator`` in a fresh clone stopped at once: signoff found no
+       ``build/extracted/ota_core_merged.spice`` for any of the three inputs, because the target
+       depended on ``setup`` only while the configuration simulates the merged extraction.
+     - high
+     - ``make modulator`` builds the layout and the merged extraction first, runs the three
+       ``mod_dc`` inputs at tt into ``build/modulator`` and ends by printing the bit means and the
+       power (``tools/modulator_summary.py``, which fails when an input or a figure is missing).
+     - ``tests/test_modulator_summary.py`` runs ``make -n modulator`` on the Makefile alone in an
+       empty folder and checks that the layout, the extraction and the merge come before the
+       simulation. RUN_R28
+   * - R29
+     - ``stress``, ``mod_dc`` and ``settle`` started from an operating point that nothing checked,
+       and ``ota_dc`` lost its operating point at one of its three output points in draws 8, 9,
+       12, 14 and 17 of seeds 1 to 20 at ss_cold while still printing a gain.
+     - medium
+     - The three transient benches read their nodes at t = 0 (output common mode and difference
+       and tail of each OTA copy, vres, bit) and print ``op_ok = 1`` with their figures, or no
+       figure at all. The bench, not the circuit, had no solution in ``ota_dc``: its servo asked
+       for 4 V between the summing nodes from a first guess. The servo is now limited to 0.2 V,
+       each point starts from its own output nodeset, and the deck prints its gain only when all
+       three points pass the same windows
+       (``doc/notes/ota-dc-operating-point-under-mismatch.md``,
+       ``doc/notes/transient-operating-point-fallback.md``).
+     - Rows ``stress_op``, ``mod_dc_op`` and ``settle_op``. The planted fault
+       ``tests/faults/stress_outputs_apart.patch`` holds the first integrator's outputs 0.3 V apart
+       through the operating point with an .ic, because no misleading nodeset moved the operating
+       point of ``stress`` (seven were tried); ``switch_stress`` then fails at every corner.
+       ``ota_gain_mismatch`` solves every draw at every corner. RUN_R29
+   * - R30
+     - A clean-clone CI run took 27.4 minutes and 190 CPU-minutes, which leaves no room for the
+       model and the flow on a 2-core machine with 120 minutes.
+     - medium
+     - ``.ci/run`` prints its own wall and CPU time at the end, whatever the outcome. The model's
+       transistor run and the circuit fault that must move a model figure are not built yet.
+     - RUN_R30
+   * - R31
+     - ``doc/crossings.md`` named its command and source but not the commit it ran on.
+     - low
+     - ``tools/crossings.py`` writes the commit and the date into the first line, and
+       ``tools/mismatch.py`` does the same for ``doc/mismatch.md``.
+     - RUN_R31
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the
