@@ -469,3 +469,53 @@ the schematic:
 
 The next attempt should raise boost_n's DC gain without a slower mirror gate, and find where the
 extra offset of seed 14 comes from, since it appears only with the divider and a real boost_n.
+
+### Outcome on the drawn core
+
+The attempt was drawn (layout/ota_core.py with xna, xnb and the new boost_n, 154.3 x 121.1 um,
+zero DRC errors and LVS matched in `signoff run signoff/ota_core.toml`) and its merged extraction
+was simulated with `signoff sim signoff/kinota.toml ota_dc ota_offset -j 8` on the branch that
+carried it:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff, 100 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| gain_db, nominal | 72.86 | 71.75 | 66.95 | 77.00 | 70.95 | 67.57 |
+| settle time_ns | 3.93 | 4.94 | 4.64 | 3.56 | 4.85 | |
+
+Over the 100 draws of ota_gain_mismatch, two stay under 66 dB (lowest 65.78 dB, ss_hot draw 11),
+and every draw at ss_cold now finds its operating point with the mended `ota_dc`
+(doc/notes/ota-dc-operating-point-under-mismatch.md). But ota_offset fails on the extraction:
+-5.87 to +6.71 mV at tt and -6.38 to +7.23 mV at ss_hot (standard deviation 2.96 and 3.18 mV),
+where the design before this attempt gives -4.54 to +1.14 and -4.76 to +0.79 mV (1.47 mV).
+
+The extracted and the schematic runs draw their mismatch on different instances, so the same seed
+is a different device set in each. Run side by side on the schematic, the two designs spread
+alike (2.16 and 2.34 mV for this attempt, 2.46 and 2.63 mV before it), so the offset row has
+little room in either design, and this attempt's extracted draws land where it has none. Copies
+of the cells (schematic, tt, seeds 1 to 20) show where the spread comes from:
+
+| change on top of this attempt | offset sigma (mV) | note |
+|---|---|---|
+| none | 2.16 | |
+| input pair 128/0.4 um (four times the area) | 1.76 | the pair is about 1.5 mV of the 2.2 |
+| loads 240/0.6 um (four times the area) | 2.26 | loads add nothing |
+| boost_n sinks 3.2/1.0 um | 2.07 | sinks carry twice the current, gain at ss_hot 60.4 to 62.7 dB |
+| boost_n sinks 1.9/1.0 um | 2.07 | ss_hot 66.8 to 68.5 dB, but the sinks fall to 0.97 of the tail at ff_hot |
+| input pair at 0.25 um | 1.66 | ss_hot 64.0 to 66.8 dB, the pair moves into triode |
+
+A 5 mV source in series with one boost_n input moves the input offset by 0.52 mV at tt and 0.64 mV
+at ss_hot (0.14 and 0.15 mV for boost_p), so boost_n's own offset is a minor term as well.
+The rest of the spread was not traced.
+
+A row that was met may not be given up, so the divider and the new boost_n stay out of cells/ and
+the layout. Only xcpd (2.2/1 um) is kept, because it alone closes the crossing: with the design
+before this attempt and the wider bcp diode, drawn and extracted (the layout changes only xcpd,
+16848 um2, SIGNOFF PASS ota_core), `ota_dc` gives 67.54 dB at ff, 100 C, 1.08 V (64.04 before),
+66.83 dB at ss_hot nominal, and 5 of the 100 draws under 66 dB (lowest 64.23 dB, ss_hot draw 13),
+while ota_offset stays at -4.57 to +1.18 mV (tt) and -4.79 to +0.83 mV (ss_hot). Adding the 8 um
+boost_n inputs to that design gave 9 draws under 66 dB and an offset spread of 2.83 mV on its
+extraction, so they stay out too.
+
+The next attempt must lower the offset spread as well as raise the gain, for example with a
+longer and wider input pair paid for by a faster second integrator, before the divider can come
+back.
