@@ -41,6 +41,17 @@ xload bit 0 cap_cmim w=3.6u l=3.6u
 .ic v(xdut.xint2.xgsp.x)=0 v(xdut.xint2.xgsp.y)=0 v(xdut.xint2.xgsn.x)=0 v(xdut.xint2.xgsn.y)=0
 .ic v(xdut.xint2.xg1a.x)=0 v(xdut.xint2.xg1a.y)=0 v(xdut.xint2.xg2a.x)=0 v(xdut.xint2.xg2a.y)=0
 
+* Starting guesses from the OTA at tt, the PMOS side from vdd, and for the bias generator, as in
+* ota_ac and loops. Without them gmin and source stepping fail at ss_cold.
+.nodeset v(xdut.x1p)=0.61 v(xdut.x1n)=0.61 v(xdut.x2p)=0.61 v(xdut.x2n)=0.61
++ v(xdut.xint1.xcore.gn1)=0.78 v(xdut.xint1.xcore.gn2)=0.78 v(xdut.xint1.xcore.xn1)=0.29 v(xdut.xint1.xcore.xn2)=0.29
++ v(xdut.xint1.xcore.gp1)={vdd-0.64} v(xdut.xint1.xcore.gp2)={vdd-0.64} v(xdut.xint1.xcore.xp1)={vdd-0.2}
++ v(xdut.xint1.xcore.xp2)={vdd-0.2} v(xdut.xint1.xcore.cmc)={vdd-0.44}
++ v(xdut.xint2.xcore.gn1)=0.78 v(xdut.xint2.xcore.gn2)=0.78 v(xdut.xint2.xcore.xn1)=0.29 v(xdut.xint2.xcore.xn2)=0.29
++ v(xdut.xint2.xcore.gp1)={vdd-0.64} v(xdut.xint2.xcore.gp2)={vdd-0.64} v(xdut.xint2.xcore.xp1)={vdd-0.2}
++ v(xdut.xint2.xcore.xp2)={vdd-0.2} v(xdut.xint2.xcore.cmc)={vdd-0.44}
+.nodeset v(xdut.xbias.vres)=0.6 v(xdut.xbias.pgate)={vdd-0.41} v(xdut.xbias.vbn)=0.28
+
 .control
 set num_threads=1
 tran 50p 125n

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading and arithmetic only, and the
 was reviewed again by re-measuring its figures. Each row below is a failing case that a review
 could show, with the fix the design carries and the run that covers it. Rows R9 and R10 were
 added during the first build, R23 and R24 when the OTA core was drawn, and R25 when the
-operating points of the AC benches were checked.
+operating points of the AC benches were checked. R26 to R31 come from a review of the drawn core,
+and R32 to R34 from a review of the fourth stack plan before it was built, which was given only
+the specification, the architecture and that plan and worked its cases with its own small decks.
 
 Unless a row says otherwise, its results come from one recorded run: ``signoff run
 signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit fae8aec, 8 cores,
@@ -223,6 +225,27 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        (``doc/notes/transient-operating-point-fallback.md``).
      - ``ota_pm`` (R5 figures) and the ``loops`` rows converge by gmin stepping at every corner
        and crossing run; ``doc/crossings.md`` has the ``loops`` figures at ff, 100 C, 1.08 V.
+   * - R26
+     - DC gain under mismatch at ss_hot: with the kit's mismatch sections, 9 of 20 draws of the
+       extracted core gave less than 66 dB (lowest 63.9 dB), with every stack device below its
+       Vdsat in the worst draws. settle at ff_hot over seeds 1 to 8 reached 6.15 ns.
+     - high
+     - A fourth stack attempt (refn from an rppd divider of vcmo, boost_n with wider inputs and
+       sinks above its tail) was planned, reviewed (R32 to R34), built and drawn. It took the
+       lowest draw to 65.8 dB, but its extracted offset reached 7.2 mV against 6 mV, so it stays
+       out of the design; only its wider bcp diode is kept
+       (``doc/notes/ota-headroom-attempts.md``, attempt 4).
+     - Row ``ota_gain_mismatch`` (20 draws at every corner): FIG_R26. Pending.
+       ``doc/mismatch.md`` (``make mismatch``): FIG_MISMATCH
+   * - R27
+     - refn and the tail drain are IR drops of the trimmed current over rppd, so they move with
+       the resistor corner; at ff, 100 C, 1.08 V the gain was 64.0 dB.
+     - high
+     - The review's first fix, refn as vcmo times a ratio of two rppd, was built in attempt 4 and
+       stays out with it (R26). At the crossing the gain was set by boost_p, not by refn: bcp left
+       boost_p's input pair and cascode near triode, and a 2.2/1 um bcp diode (1/1 um before)
+       restores it.
+     - Row ``ota_gain_low_supply`` (ff_hot at 1.08 V): FIG_R27. ``doc/crossings.md``: FIG_CROSS
    * - R28
      - ``make modulator`` in a fresh clone stopped at once: signoff found no
        ``build/extracted/ota_core_merged.spice`` for any of the three inputs, because the target
@@ -265,6 +288,35 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - ``tools/crossings.py`` writes the commit and the date into the first line, and
        ``tools/mismatch.py`` does the same for ``doc/mismatch.md``.
      - RUN_R31
+   * - R32
+     - Review of the fourth stack plan: its boost_n tail (8.7 uA) exceeded each sink (6.2 uA), so
+       a pair steered past 43 % starves the fold, the cascode cuts off and the boost loop opens.
+       A bench of the booster alone gave a fold rise of 213 mV and 1.27 ns of recovery at ss,
+       -20 C, against 52 mV and 0.21 ns for the booster before it.
+     - medium
+     - The built boost_n kept its 6 uA tail with 1.6/0.5 um sinks, 1.13 to 1.22 times the tail
+       at every corner. A copy of the settle bench that prints both folds gave 26 mV of fold rise
+       at ss_cold against 87 mV for the planned cell.
+     - Attempt 4 tables in ``doc/notes/ota-headroom-attempts.md`` (schematic settle 2.96 ns at
+       ss_cold, 4.87 ns for the planned cell).
+   * - R33
+     - Review of the fourth stack plan: its nominal headroom table and its 20 draws came from
+       different circuits (the nominal NMOS cascode margin sat at the top of every draw) and its
+       spreads were set against the extracted spreads of the design before it.
+     - medium
+     - Nominal and the mean of the draws are given side by side from one bench, and the design
+       before the attempt was run with the same seeds on the schematic.
+     - Attempt 4 tables: at ss_hot the lowest draw 65.4 dB against 63.1 dB before, on the same
+       seeds and schematic.
+   * - R34
+     - Review of the fourth stack plan: boost_n's phase margin fell at every corner (49.2 to
+       53.3 deg against 57.9 to 62.8 deg), and the plan gave no loop margins or ota_pm at the
+       crossing it was meant to repair.
+     - low
+     - The built boost_n gave 51.9 to 57.2 deg at the five corners and the crossing, against the
+       specification's 45 deg, and ota_pm 80.7 to 83.0 deg.
+     - ``loops`` and ``ota_ac`` in the attempt 4 tables; the design keeps its boost_n, whose
+       margins are in R14.
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the

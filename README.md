@@ -92,7 +92,8 @@ sits 18 to 48 mV above vcm while converting, more than in the first build (`doc/
 
 Two commands, from the project root:
 
-    make modulator    # the whole modulator at typical: prints mean_fs and mean_error_fs at -0.5, 0, +0.5 FS
+    make modulator    # draws and extracts the OTA core, runs the whole modulator at typical at -0.5, 0 and +0.5 FS,
+                      # and ends with a table of the bit means, their errors and the power
     make test         # unit tests, the pending list, the OTA core layout, then signoff run on every configuration in signoff/
 
 Both need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 with numpy, pytest and
@@ -113,7 +114,11 @@ that failed is on the pending list; `SIGNOFF FAIL` fails CI.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of supply,
 temperature and passive corners that the locked corners leave out, and writes
-`doc/crossings.md`.
+`doc/crossings.md`. `make mismatch` runs the settle bench in 20 fixed-seed mismatch draws at
+ss_hot and ff_hot, each with its own production trim (`mismatch/kinota.toml`), and writes
+`doc/mismatch.md`. Both documents name the commit and the date of their run in their first line.
+
+`.ci/run` ends by printing its own wall time and the CPU time of everything it ran.
 
 ## Run time
 
@@ -146,9 +151,10 @@ fifteen `mod_dc` runs are most of it, and each bench's time-out (`minutes` in
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `benches/` | ngspice decks and command benches named in `signoff/kinota.toml` |
 | `layout/` | the script that draws the OTA core layout |
-| `kinota/` | measurement code: raw-file reader, settling and bit extractors, trim search, layout rules |
-| `tools/`, `tables/` | the gm/ID and gate-delay table generator and its committed output, the crossings runner, the results table generator, the per-net parasitic capacitance lister |
+| `kinota/` | measurement code: raw-file reader, settling and bit extractors, operating-point windows, trim search, layout rules |
+| `tools/`, `tables/` | the gm/ID and gate-delay table generator and its committed output, the crossings and mismatch runners, the results table generator, the `make modulator` summary, the per-net parasitic capacitance lister |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, run by `make crossings` |
+| `mismatch/` | the configuration of the settling sweep over mismatch, run by `make mismatch` |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | datasheet, plan review table and design notes |
