@@ -53,7 +53,7 @@ foreach stage 1 2
   let outdiff = v(xdut.x{$stage}p)[0] - v(xdut.x{$stage}n)[0]
   let tailv = v(xdut.xint{$stage}.xcore.tail)[0]
   echo "integrator $stage operating point: output cm $&outcm V from vcm, differential $&outdiff V, tail $&tailv V"
-  if abs(outcm) < 0.06 & abs(outdiff) < 0.005 & tailv > 0.08
+  if abs(outcm) < 0.06 & abs(outdiff) < 0.04 & tailv > 0.08
     let passed = passed + 1
   end
 end

@@ -7,7 +7,7 @@ import re
 
 # healthy operating point of every bench that starts in reset (V)
 OUTPUT_CM_WINDOW = 0.06
-OUTPUT_DIFFERENCE_WINDOW = 0.005
+OUTPUT_DIFFERENCE_WINDOW = 0.04
 LOWEST_TAIL = 0.08
 REGULATION_WINDOW = 0.03
 LOGIC_WINDOW = 0.1

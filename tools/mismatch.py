@@ -73,7 +73,8 @@ def main() -> int:
     output = result.stdout + result.stderr
     print(output, end="")
     verdicts = [line for line in output.splitlines() if line.startswith("row ")]
-    if result.returncode != 0 or not verdicts:
+    # signoff sim exits 1 when a row fails, which is a result to record, not a broken run
+    if not verdicts:
         print(f"mismatch: signoff sim gave no row verdicts (exit {result.returncode})", file=sys.stderr)
         return 1
 

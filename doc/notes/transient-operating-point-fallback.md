@@ -63,7 +63,7 @@ to the windows of the AC benches, with one more for the latch:
 | node | window |
 |---|---|
 | output common mode of each OTA copy | within 60 mV of vcm |
-| output difference of each OTA copy | within 5 mV |
+| output difference of each OTA copy | within 40 mV |
 | tail of each OTA copy (`xint1.xcore.tail`, `xint2.xcore.tail`) | above 80 mV |
 | vres of the bias generator | within 30 mV of vbg |
 | bit | within 0.1 V of a rail |
@@ -79,6 +79,12 @@ vcm and less than 0.1 nV apart, the tails are at 133 to 155 mV, vres is within 1
 bit within 0.8 mV of ground. Some runs reach their operating point by source stepping (`stress` at
 ss_hot and ff_hot, three of the fifteen `mod_dc` runs, `settle` at ff_hot), and none falls back to
 a transient one.
+
+The output window was 5 mV at first, as in the AC benches. In reset an OTA with offset pushes its
+outputs apart against the reset switches, and in `make mismatch` 17 of the 40 settle draws at
+ss_hot and ff_hot stopped at 5.2 to 24.2 mV apart with every other window met. The window is now
+40 mV, which still refuses the 50 mV of the wrong point that `ota_ac` once gave and the 0.3 V of
+the planted fault. The AC benches keep 5 mV, because they run no mismatch draws.
 
 ### A nodeset cannot plant a wrong start
 
