@@ -12,6 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kinota.revision import revision  # noqa: E402
+
 CONFIG = "crossings/kinota.toml"
 
 CROSSINGS = [
@@ -61,15 +65,6 @@ def run_bench(bench: str) -> list[tuple[str, str, str, str]]:
     return rows
 
 
-def revision() -> str:
-    """Commit of the tree that ran, marked when it had uncommitted changes to tracked files."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return f"{commit} with uncommitted changes" if changed else commit
-
-
 def table(results) -> str:
     described = dict(CROSSINGS)
     lines = ["| block | bench | crossing | row | result | figure |",
@@ -89,7 +84,7 @@ def main() -> int:
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args()
 
-    stamp = f"commit {revision()}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
+    stamp = f"commit {revision(ROOT)}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
     benches = [item for item in BENCHES if not arguments.bench or item[1] in arguments.bench]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         outcomes = list(pool.map(lambda item: run_bench(item[1]), benches))

@@ -11,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kinota.revision import revision  # noqa: E402
+
 CONFIG = "mismatch/kinota.toml"
 CORNERS = ("ss_hot", "ff_hot")
 SAMPLES = 20
@@ -51,14 +55,6 @@ def draw_row(corner: str, sample: int, folder: Path) -> str:
     return f"| {corner} | {sample} | " + " | ".join(cells) + " | |"
 
 
-def revision() -> str:
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
-    return f"{commit} with uncommitted changes" if changed else commit
-
-
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=6)
@@ -66,7 +62,7 @@ def main() -> int:
     parser.add_argument("--runs", default="build/mismatch")
     arguments = parser.parse_args()
 
-    stamp = f"commit {revision()}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
+    stamp = f"commit {revision(ROOT)}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
     command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS),
                "-j", str(arguments.jobs), "--out", arguments.runs]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
