@@ -10,8 +10,9 @@ and R32 to R34 from a review of the fourth stack plan before it was built, which
 the specification, the architecture and that plan and worked its cases with its own small decks.
 
 Unless a row says otherwise, its results come from one recorded run: ``signoff run
-signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit fae8aec, 8 cores,
-empty HOME (2026-12-25). Benches that contain the OTA core (``ota_dc``, ``ota_ac``, ``settle``,
+signoff/kinota.toml`` inside ``bash .ci/run`` on a clean clone of commit 98cd7e4, 8 cores,
+empty HOME (2026-12-26). R3's x1 levels were not read again and keep the figures of the CI run
+of fae8aec, whose cells differ only in the bcp diode. Benches that contain the OTA core (``ota_dc``, ``ota_ac``, ``settle``,
 ``stress``, ``mod_dc``, ``ota_offset``) simulated it from its extracted layout and every other
 block from its schematic; ``loops``, the bias benches and ``comparator_offset`` are schematic.
 
@@ -31,7 +32,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - The step is made in the second integrator (0.5 V on Cs2), with the real comparator,
        Cd2, Cr and CMFB as loads, timed from phi2. Pair biased in weak inversion at 130 uA
        a side.
-     - ``settle`` at every corner: tt 3.96, ss_cold 2.97, ss_hot 3.92, ff_cold 3.68, ff_hot 5.20 ns.
+     - ``settle`` at every corner: tt 4.00, ss_cold 3.00, ss_hot 3.93, ff_cold 3.71, ff_hot 5.02 ns.
    * - R2
      - Stack headroom at ss_hot with a fixed vcmi: part of the stack in triode, gain fails.
      - high
@@ -39,7 +40,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        near 0.2 V, so vcmi follows Vgs of the pair. The revised stack runs at a lower current
        density (tail 240/0.5, cascodes 40/0.13 and 80/0.13, loads 120/0.3 um), and the tail
        and boost mirrors copy ibias at matched drain voltages (R12).
-     - ``ota_gain`` at every corner: tt 72.8, ss_cold 71.2, ss_hot 66.6, ff_cold 76.7, ff_hot 68.8 dB, all met. At ff, 100 C, 1.08 V the crossing gives 64.0 dB (``doc/crossings.md``, pending).
+     - ``ota_gain`` at every corner: tt 72.9, ss_cold 71.4, ss_hot 66.8, ff_cold 76.9, ff_hot 70.8 dB, all met, and 67.5 dB at ff, 100 C, 1.08 V (``ota_gain_low_supply``). Over 20 mismatch draws see R26.
    * - R3
      - Phase-2 feedthrough kick on x1: 0.9 V on Cs1 pushes the outputs out of the
        0.5 to 0.7 V swing without load on x1.
@@ -63,7 +64,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - medium
      - ``ota_ac`` measures the loop in all four networks (both phases of both integrators)
        with next-stage loads and switches; ``loops`` measures the CMFB loop in both phases.
-     - ``ota_pm``: tt 82.8, ss_cold 81.8, ss_hot 83.2, ff_cold 83.0, ff_hot 83.4 deg. ``cmfb_pm``: tt 100.1, ss_cold 92.2, ss_hot 99.5, ff_cold 101.0, ff_hot 106.7 deg.
+     - ``ota_pm``: tt 82.6, ss_cold 81.6, ss_hot 83.0, ff_cold 82.9, ff_hot 83.1 deg. ``cmfb_pm``: tt 100.0, ss_cold 92.3, ss_hot 99.4, ff_cold 100.9, ff_hot 106.6 deg.
    * - R6
      - A slipped limit cycle alone moves a 256-bit mean by up to 0.012 FS, so model and
        transistors can differ by 0.023 FS with no model error.
@@ -96,7 +97,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - Every switch at mid-rail is a single NMOS on a bootstrapped gate (``bootgate``), lifted
        about 0.9 V above its node from a boost level below the supply (``boostref``). See R19
        to R22.
-     - ``settle`` and ``mod_mean`` at every corner: settle as in R1; ``mod_mean`` tt 0.0078, ss_cold 0.0000, ss_hot 0.0078, ff_cold 0.0078, ff_hot 0.0000 FS.
+     - ``settle`` and ``mod_mean`` at every corner: settle as in R1; ``mod_mean`` tt 0.0000, ss_cold 0.0000, ss_hot 0.0000, ff_cold 0.0078, ff_hot 0.0078 FS.
    * - R11
      - The common-mode loop has 12.1 and 9.0 dB at tt and -1.3 dB in phase 1 at ff_hot, because
        the input pair and the tail, near triode, carry the output common mode back through Cf.
@@ -106,7 +107,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        matched out. With an ideal tail the loop had 37 dB at tt, which showed the tail as the
        cause. ``loops`` prints the low-frequency loop gain in both phases
        (``cmfb_lf_gain_db_phase2``, ``cmfb_lf_gain_db_phase1``) beside ``cmfb_pm``.
-     - ``loops`` at every corner: phase 2 tt 29.6, ss_cold 41.4, ss_hot 29.4, ff_cold 28.1, ff_hot 10.4 dB; phase 1 tt 25.8, ss_cold 38.6, ss_hot 26.6, ff_cold 22.0, ff_hot 0.4 dB. The ff_hot figures are read at 100 Hz, where leakage at 100 C pulls them down; between 1 kHz and 1 MHz the same schematic run gives 18 to 20 and 15 to 17 dB.
+     - ``loops`` at every corner: phase 2 tt 30.7, ss_cold 41.0, ss_hot 30.3, ff_cold 29.3, ff_hot 10.7 dB; phase 1 tt 26.8, ss_cold 38.3, ss_hot 27.5, ff_cold 23.0, ff_hot 0.7 dB. The ff_hot figures are read at 100 Hz, where leakage at 100 C pulls them down; between 1 kHz and 1 MHz the same schematic run gives 18 to 20 and 15 to 17 dB.
    * - R12
      - The input pair sits below Vdsat at every corner, because the references come from
        rppd drops fed by mirrors at unequal Vds.
@@ -115,7 +116,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        that it copies ibias at the unit diode's Vds, and the references follow the resized
        stack's finger width. ``ota_dc`` prints each stack device's Vds - Vdsat from node
        voltages and bench copies of the devices, so no probe enters the core.
-     - ``ota_dc`` at every corner, pair margin: tt +22.5, ss_cold +50.6, ss_hot +13.8, ff_cold +25.1, ff_hot -12.6 mV. Still below Vdsat at ff_hot (pending, ``ota_stack_shares``).
+     - ``ota_dc`` at every corner, pair margin: tt +21.2, ss_cold +49.4, ss_hot +12.4, ff_cold +23.9, ff_hot -13.8 mV. Still below Vdsat at ff_hot (pending, ``ota_stack_shares``).
    * - R13
      - The settle figure was taken before the output had settled, and the steps were not
        0.25 V.
@@ -124,13 +125,13 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        against the held level, refuses a level still moving, reads the level before the step
        ahead of the comparator's precharge kick, and prints the step's error; a project row
        holds it within 1 %. The extractor test has a slow-tail case.
-     - ``settle_step`` at every corner: tt 0.30, ss_cold 0.32, ss_hot 0.35, ff_cold 0.28, ff_hot 0.31 %. ``tests/test_settle.py``.
+     - ``settle_step`` at every corner: tt 0.30, ss_cold 0.32, ss_hot 0.35, ff_cold 0.27, ff_hot 0.30 %. ``tests/test_settle.py``.
    * - R14
      - boost_n's margin is thinnest at ff_cold (46.3 deg against 45).
      - low
      - The revised stack's NMOS cascodes (40/0.13 um instead of 20/0.13 um) load boost_n's
        output twice as much, which lowers its dominant pole; boost_n itself is unchanged.
-     - ``boost_n_pm``: tt 59.8, ss_cold 60.9, ss_hot 62.8, ff_cold 57.9, ff_hot 61.0 deg.
+     - ``boost_n_pm``: tt 59.8, ss_cold 60.8, ss_hot 62.7, ff_cold 57.8, ff_hot 60.9 deg.
    * - R15
      - bit dips from 1.32 to 1.10 V for 0.2 ns at each rising edge of phi1 at ff_hot.
      - low
@@ -164,7 +165,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        ff_hot. A third attempt with weak-inversion leakers on refn and the replica met every
        share on the schematic but took settle to 6.04 ns at ss_cold, so it stays out of the
        design (``doc/notes/ota-headroom-attempts.md``).
-     - ``ota_dc``: tt -1.3, ss_cold +20.0, ss_hot -15.8, ff_cold +6.5, ff_hot -31.7 mV (pending as out of reach after three attempts, ``ota_stack_shares``).
+     - ``ota_dc``: tt +1.0, ss_cold +22.5, ss_hot -13.3, ff_cold +8.8, ff_hot -29.5 mV (pending after four attempts, ``ota_stack_shares``).
    * - R19
      - A bootstrapped reset or cmc switch never turns on in reset, and the 0.3/0.6 um cmc switch
        is 45 to 135 ns at ss_cold.
@@ -189,14 +190,14 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        drivers' pull-downs are cascoded from it. The ``switch_stress`` row (our own, because
        signoff does not check device voltages) holds the largest Vgs, Vgd or Vds of every device
        on a boosted node to 1.32 V, from power-up through reset release.
-     - ``switch_stress`` at every corner: tt 1.176, ss_cold 1.220, ss_hot 1.143, ff_cold 1.194, ff_hot 1.059 V.
+     - ``switch_stress`` at every corner: tt 1.176, ss_cold 1.216, ss_hot 1.143, ff_cold 1.194, ff_hot 1.059 V.
    * - R22
      - A shared boost on vcmi drains the vcmi replica.
      - medium
      - The shared drivers' bottom plates stand on a buffered copy of vcmi with 50 uA of its
        own, inside ``boostref``.
      - ``mod_dc`` prints the summing-node common mode less vcmi while converting
-       (``sum_cm_error_v``): tt +1.7, ss_cold +1.0, ss_hot +0.8, ff_cold +2.0, ff_hot +1.2 mV.
+       (``sum_cm_error_v``): tt +1.6, ss_cold +0.9, ss_hot +0.8, ff_cold +2.0, ff_hot +1.2 mV.
    * - R23
      - The first drawing of the OTA core took the extracted settle step at tt to 9.65 ns: every
        booster node ran to an edge spine and back and carried 27 to 36 fF, against a few fF
@@ -235,8 +236,8 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        lowest draw to 65.8 dB, but its extracted offset reached 7.2 mV against 6 mV, so it stays
        out of the design; only its wider bcp diode is kept
        (``doc/notes/ota-headroom-attempts.md``, attempt 4).
-     - Row ``ota_gain_mismatch`` (20 draws at every corner): FIG_R26. Pending.
-       ``doc/mismatch.md`` (``make mismatch``): FIG_MISMATCH
+     - Row ``ota_gain_mismatch`` (20 draws at every corner): 95 of 100 draws hold 66 dB and every draw finds its operating point; draws 5, 9, 13, 15 and 16 at ss_hot give 65.41, 65.17, 64.23, 65.92 and 64.48 dB. Lowest draw per corner: tt 71.73, ss_cold 67.55, ss_hot 64.23, ff_cold 75.16, ff_hot 68.57 dB. Pending.
+       ``doc/mismatch.md`` (``make mismatch``): see that document, which lists every draw.
    * - R27
      - refn and the tail drain are IR drops of the trimmed current over rppd, so they move with
        the resistor corner; at ff, 100 C, 1.08 V the gain was 64.0 dB.
@@ -245,7 +246,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        stays out with it (R26). At the crossing the gain was set by boost_p, not by refn: bcp left
        boost_p's input pair and cascode near triode, and a 2.2/1 um bcp diode (1/1 um before)
        restores it.
-     - Row ``ota_gain_low_supply`` (ff_hot at 1.08 V): FIG_R27. ``doc/crossings.md``: FIG_CROSS
+     - Row ``ota_gain_low_supply`` (ff_hot at 1.08 V): 67.54 dB (64.04 dB before the bcp diode). ``doc/crossings.md``: the gain is met at all six crossings; settle at ff, 100 C, 1.08 V falls back on a transient operating point and is pending.
    * - R28
      - ``make modulator`` in a fresh clone stopped at once: signoff found no
        ``build/extracted/ota_core_merged.spice`` for any of the three inputs, because the target
@@ -256,7 +257,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        power (``tools/modulator_summary.py``, which fails when an input or a figure is missing).
      - ``tests/test_modulator_summary.py`` runs ``make -n modulator`` on the Makefile alone in an
        empty folder and checks that the layout, the extraction and the merge come before the
-       simulation. RUN_R28
+       simulation. ``make modulator`` in a fresh clone of commit 98cd7e4 with an empty HOME ended with bit means of -0.5000, 0.0000 and +0.5000 FS (error 0) and 1.371 to 1.373 mW.
    * - R29
      - ``stress``, ``mod_dc`` and ``settle`` started from an operating point that nothing checked,
        and ``ota_dc`` lost its operating point at one of its three output points in draws 8, 9,
@@ -274,20 +275,20 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        ``tests/faults/stress_outputs_apart.patch`` holds the first integrator's outputs 0.3 V apart
        through the operating point with an .ic, because no misleading nodeset moved the operating
        point of ``stress`` (seven were tried); ``switch_stress`` then fails at every corner.
-       ``ota_gain_mismatch`` solves every draw at every corner. RUN_R29
+       ``ota_gain_mismatch`` solves every draw at every corner. Every transient bench prints op_ok = 1 at the five corners in the CI run.
    * - R30
      - A clean-clone CI run took 27.4 minutes and 190 CPU-minutes, which leaves no room for the
        model and the flow on a 2-core machine with 120 minutes.
      - medium
      - ``.ci/run`` prints its own wall and CPU time at the end, whatever the outcome. The model's
        transistor run and the circuit fault that must move a model figure are not built yet.
-     - RUN_R30
+     - The CI run of 98cd7e4 printed 39 min 9 s of wall time and 11774 s (196 CPU-minutes), with a ``make modulator`` and a ``make mismatch`` sharing the machine. On 2 cores that is about 98 minutes of the 120 that CI allows, before the model and the flow.
    * - R31
      - ``doc/crossings.md`` named its command and source but not the commit it ran on.
      - low
      - ``tools/crossings.py`` writes the commit and the date into the first line, and
        ``tools/mismatch.py`` does the same for ``doc/mismatch.md``.
-     - RUN_R31
+     - ``doc/crossings.md`` (commit c921a00, 2026-12-26) and ``doc/mismatch.md``.
    * - R32
      - Review of the fourth stack plan: its boost_n tail (8.7 uA) exceeded each sink (6.2 uA), so
        a pair steered past 43 % starves the fold, the cascode cuts off and the boost loop opens.
