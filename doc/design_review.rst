@@ -237,7 +237,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        out of the design; only its wider bcp diode is kept
        (``doc/notes/ota-headroom-attempts.md``, attempt 4).
      - Row ``ota_gain_mismatch`` (20 draws at every corner): 95 of 100 draws hold 66 dB and every draw finds its operating point; draws 5, 9, 13, 15 and 16 at ss_hot give 65.41, 65.17, 64.23, 65.92 and 64.48 dB. Lowest draw per corner: tt 71.73, ss_cold 67.55, ss_hot 64.23, ff_cold 75.16, ff_hot 68.57 dB. Pending.
-       ``doc/mismatch.md`` (``make mismatch``): see that document, which lists every draw.
+       ``doc/mismatch.md`` (``make mismatch``): 39 of 40 draws settle within 5.5 ns, ff_hot draw 7 takes 5.77 ns, and 15 draws have a step more than 1 % off (up to 2.81 %); pending.
    * - R27
      - refn and the tail drain are IR drops of the trimmed current over rppd, so they move with
        the resistor corner; at ff, 100 C, 1.08 V the gain was 64.0 dB.

@@ -91,8 +91,8 @@ Every locked transistor row of `signoff/kinota.toml` is met at every corner, and
 project's rows for the switch stress, the offsets, the settled step, the operating points and the
 gain at ff, 100 C, 1.08 V. The project's row for the gain over 20 mismatch draws at every corner
 misses in 5 draws at ss_hot (64.23 dB lowest) and is on `signoff/pending`, with the stack's
-headroom shares, the run-time budget and the crossings (two benches there do not reach an
-operating point). A fourth stack design (`doc/notes/ota-headroom-attempts.md`) was reviewed, built
+headroom shares, the run-time budget and the crossings (settle at ff, 100 C, 1.08 V does not
+reach an operating point). A fourth stack design (`doc/notes/ota-headroom-attempts.md`) was reviewed, built
 and drawn, but its extracted offset missed 6 mV, so only its wider bcp diode is in the design. The
 output common mode of both integrators sits 18 to 48 mV above vcm while converting, more than in
 the first build (`doc/design_review.rst`, R4).
