@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import datetime
 import subprocess
 from pathlib import Path
 
@@ -13,3 +14,8 @@ def revision(root: Path) -> str:
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                              capture_output=True, text=True, check=True).stdout.strip()
     return f"{commit} with uncommitted changes" if changed else commit
+
+
+def stamp(root: Path) -> str:
+    """Commit and UTC date for the first line of a generated document."""
+    return f"commit {revision(root)}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"

@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import datetime
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kinota.revision import revision  # noqa: E402
+from kinota.revision import stamp as stamp_of  # noqa: E402
 
 CONFIG = "crossings/kinota.toml"
 
@@ -84,7 +83,7 @@ def main() -> int:
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args()
 
-    stamp = f"commit {revision(ROOT)}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
+    stamp = stamp_of(ROOT)
     benches = [item for item in BENCHES if not arguments.bench or item[1] in arguments.bench]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         outcomes = list(pool.map(lambda item: run_bench(item[1]), benches))

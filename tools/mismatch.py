@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import datetime
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kinota.revision import revision  # noqa: E402
+from kinota.revision import stamp as stamp_of  # noqa: E402
 
 CONFIG = "mismatch/kinota.toml"
 CORNERS = ("ss_hot", "ff_hot")
@@ -62,7 +61,7 @@ def main() -> int:
     parser.add_argument("--runs", default="build/mismatch")
     arguments = parser.parse_args()
 
-    stamp = f"commit {revision(ROOT)}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}"
+    stamp = stamp_of(ROOT)
     command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS),
                "-j", str(arguments.jobs), "--out", arguments.runs]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
