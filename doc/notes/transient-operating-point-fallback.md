@@ -86,6 +86,14 @@ ss_hot and ff_hot stopped at 5.2 to 24.2 mV apart with every other window met. T
 40 mV, which still refuses the 50 mV of the wrong point that `ota_ac` once gave and the 0.3 V of
 the planted fault. The AC benches keep 5 mV, because they run no mismatch draws.
 
+With the wider bcp diode (2.2/1 um, from the fourth stack attempt) `stress` at ss_cold lost its
+operating point: gmin and source stepping failed, the transient fallback stopped with 'timestep
+too small', and the check left `switch_stress` and `stress_op` unmeasured in a whole signoff run.
+`stress` now carries the same starting guesses as `ota_ac` and `loops` for both OTA cores and the
+bias generator, and converges at the five corners and at ss, -20 C, 1.08 V with the figures it
+gave before (max_device_v 1.2158 V at ss_cold). `settle` at ff, 100 C, 1.08 V still falls back on
+a transient operating point, and the same guesses did not mend it there.
+
 ### A nodeset cannot plant a wrong start
 
 The review of the drawn core (R29) asks for a copy of a transient deck with a misleading nodeset,
