@@ -90,8 +90,8 @@ With the wider bcp diode (2.2/1 um, from the fourth stack attempt) `stress` at s
 operating point: gmin and source stepping failed, the transient fallback stopped with 'timestep
 too small', and the check left `switch_stress` and `stress_op` unmeasured in a whole signoff run.
 `stress` now carries the same starting guesses as `ota_ac` and `loops` for both OTA cores and the
-bias generator, and converges at the five corners and at ss, -20 C, 1.08 V with the figures it
-gave before (max_device_v 1.2158 V at ss_cold). `settle` at ff, 100 C, 1.08 V still falls back on
+bias generator, and converges at the five corners and at ss, -20 C, 1.08 V (max_device_v 1.2158 V at ss_cold,
+1.220 V before the bcp change, the other corners unchanged to the printed digit). `settle` at ff, 100 C, 1.08 V still falls back on
 a transient operating point, and the same guesses did not mend it there.
 
 ### A nodeset cannot plant a wrong start
