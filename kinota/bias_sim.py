@@ -42,8 +42,23 @@ def operating_point(temp_c, vdd, code):
     return lines
 
 
-def run_points(settings, points, deck_name):
-    """Operating points (temp_c, vdd, code) in one session, one raw plot each."""
+def high_state_nodesets(vdd):
+    """Starting guesses near the bias generator's high-current state.
+
+    There vres sits near the supply with the pass gate low, the amplifier's tail and
+    mirror nodes low and vbn high. A generator with one operating point returns from
+    here to its regulated current; an operating point from no guess can land in either
+    state, so it cannot show that a second one exists.
+    """
+    return (f".nodeset v(xbias.vres)={vdd - 0.04:.4g} v(xbias.pgate)=0.26 v(xbias.vbn)=0.6\n"
+            ".nodeset v(xbias.xamp.tail)=0.24 v(xbias.xamp.mirror)=0.24\n")
+
+
+def run_points(settings, points, deck_name, nodesets=""):
+    """Operating points (temp_c, vdd, code) in one session, one raw plot each.
+
+    nodesets: .nodeset lines for every point of the session.
+    """
     workdir = settings["dir"]
     results = workdir / "results.raw"
     results.unlink(missing_ok=True)
@@ -51,7 +66,7 @@ def run_points(settings, points, deck_name):
     for point in points:
         control += operating_point(*point)
     control += [".endc", ".end"]
-    circuit = CIRCUIT.format(header=settings["header"], netlist=settings["netlist"])
+    circuit = CIRCUIT.format(header=settings["header"], netlist=settings["netlist"]) + nodesets
     run_deck(circuit + "\n".join(control) + "\n", workdir, deck_name)
 
     plots = read_raw_plots(results)
