@@ -23,9 +23,12 @@ xm0 d g s0 vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * 8 um2 each for a small offset against 0.6 V; 0.6 uA each puts them in weak inversion
 xm1 mirror vres tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm2 out vbg tail vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* four units' density, so the diode sits at the pass gate voltage and the output needs no offset
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm4 out mirror vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Twice the W/L that would match the pass device's density, on the same 8 um2 of gate. The tail
+* copies the output current and grows as the pass gate falls; this diode stays far enough above
+* the tail node that xm1 keeps steering, so the loop has no second, high-current operating point.
+* It sits 35 to 50 mV above the pass gate: -0.8 to -3.1 mV of systematic offset, which trim removes.
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u
+xm4 out mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u
 * copies the 1.25 uA of vbn; l=2u for a steady tail with 0.3 to 0.5 V across it
 xm5 tail vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends bias_amp
