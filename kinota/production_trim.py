@@ -9,7 +9,8 @@ import sys
 from .trim import (MID_CODE, TARGET_A, TRIM_TEMP_C, TRIM_VDD_V, choose_code,
                    code_bits, error_pct, mirror_ratio, within_range)
 
-# imon moves under 0.1 % within these (-0.017 %/K, -0.6 %/V on the bias schematic), 1/16 of a step
+# the bias current moves under 0.1 % within these (-0.019 %/K, -0.43 %/V at tt on the bias
+# schematic), 1/16 of a step
 TEMP_TOLERANCE_C = 5.0
 VDD_TOLERANCE_V = 0.06
 

@@ -95,16 +95,19 @@ is 1.6 %, and the range is -12.5 % to +11 %.
 
 On the tester, `python3 -m kinota.production_trim --imon 9.87e-6` prints the code (here 9, or 1001
 on trim3..trim0) with its predicted current and error. The reading must be taken within 5 C of
-27 C and within 0.06 V of 1.2 V, where imon moves by less than 0.1 % on the schematic (-0.017 %/K,
-and +0.09 % at 1.08 V). A part whose current at the mid code lies outside 8.95 to 11.53 uA cannot
-be brought within half a step of 10 uA and is refused with an error, as are a missing, negative or
-unreadable reading and a code outside 0 to 15.
+27 C and within 0.06 V of 1.2 V, where the bias current moves by less than 0.1 % on the schematic
+(-0.019 %/K and -0.43 %/V, and +0.075 % at 1.08 V: iota1 and iota2 at the mid code in `signoff sim
+signoff/kinota.toml bias_trim --corner tt --at temp=22,27,32 --at vdd=1.08,1.14,1.2,1.26 --samples
+0` on commit 4b9fbd9; imon is a third copy from the same pass gate). A part whose current at the
+mid code lies outside 8.95 to 11.53 uA cannot be brought within half a step of 10 uA and is
+refused with an error, as are a missing, negative or unreadable reading and a code outside 0 to
+15.
 
 ![Bias current against trim code](trim_codes.png)
 
 The plot shows iota1 at every code at 27 C and 1.2 V on the schematic, for the slow process with
 wcs rppd, typical, and the fast process with bcs rppd (`make plots`, bench `trim_codes` of
-`tools/plots.toml`, on commit 8d12e75). Each corner has codes inside the +-6 % band, and
+`tools/plots.toml`, on commit 4b9fbd9). Each corner has codes inside the +-6 % band, and
 production trim picks 14, 8 and 1 there.
 
 ## Performance
