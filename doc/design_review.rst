@@ -255,9 +255,8 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        refn: bcp left boost_p's input pair and cascode near triode, and a 2.2/1 um bcp diode
        (1/1 um before) restores it.
      - Row ``ota_gain_low_supply`` (ff_hot at 1.08 V): 68.66 dB on the extracted core (64.04 dB
-       before the bcp diode), and 68.16 to 69.17 dB over 20 mismatch draws there. ``doc/crossings.md`` (commit e42ce32): the gain is met at all six
-       crossings; settle at ff, 100 C, 1.08 V falls back on a transient operating point and is
-       pending.
+       before the bcp diode), and 68.16 to 69.17 dB over 20 mismatch draws there. ``doc/crossings.md`` (commit 561cf68): the gain and every
+       other row are met at all six crossings, settle at ff, 100 C, 1.08 V among them (4.58 ns).
    * - R28
      - ``make modulator`` in a fresh clone stopped at once: signoff found no
        ``build/extracted/ota_core_merged.spice`` for any of the three inputs, because the target
@@ -305,7 +304,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - low
      - ``tools/crossings.py`` writes the commit and the date into the first line, and
        ``tools/mismatch.py`` does the same for ``doc/mismatch.md``.
-     - ``doc/crossings.md`` (commit e42ce32 with uncommitted changes, 2026-12-26) and ``doc/mismatch.md`` (commit 30b7058, 2026-12-26).
+     - ``doc/crossings.md`` (commit 561cf68, 2026-12-27) and ``doc/mismatch.md`` (commit 30b7058, 2026-12-26).
    * - R32
      - Review of the fourth stack plan: its boost_n tail (8.7 uA) exceeded each sink (6.2 uA), so
        a pair steered past 43 % starves the fold, the cascode cuts off and the boost loop opens.
@@ -348,8 +347,8 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
        4 and 5 ns, so that time jumps when the tail touches the band
        (``doc/notes/ota-headroom-attempts.md``, attempts 5 and 6).
      - ``doc/mismatch.md`` (``make mismatch``, 20 draws at ss_hot and ff_hot, extracted core);
-       the ``settle`` row at every corner. Settling at ff, 100 C, 1.08 V stays on the pending
-       list under ``crossings``, because that run falls back on a transient operating point.
+       the ``settle`` row at every corner, and at ff, 100 C, 1.08 V in ``doc/crossings.md``
+       (commit 561cf68, 4.58 ns).
    * - R36
      - Review of the fifth stack plan: no ``ota_ac`` or ``loops`` figures, while the 96/0.3 um
        pair has 2.45 to 2.6 times the gate capacitance and each xn node gains about 24 fF.
@@ -373,6 +372,12 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - The datasheet's pin table gives the DC load of vcm (about 8 uA for both cores). ``mod_dc``
        and ``settle`` already feed vcm through 10 ohm.
      - ``mod_dc`` rows at every corner (bit means and common-mode figures with vcm through 10 ohm).
+   * - R39
+     - At ff, 1.08 V, 5 of 20 draws held about 100 uA: the self-biased tail pulled the
+       amplifier's mirror diode down.
+     - high
+     - Mirror at twice its W/L, same area.
+     - ``bias_one_state`` and three low-supply bias rows, 20 draws.
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the

@@ -117,8 +117,9 @@ Both configurations end in SIGNOFF PASS in the recorded run. Every locked row of
 model's SNDR (67.0 to 67.6 dB at -6 dBFS against 62, and the 66 dB stretch) and its agreement with
 the transistors, and the rows of the control logic and its stock flow. So are the project's rows
 for the switch stress, the offsets, the settled step, the operating points, the gain at ff,
-100 C, 1.08 V and the gain in each of 20 mismatch draws at every corner, and the five planted
-faults (two in circuits, one in the layout, one in the logic and one in a deck's operating point)
+100 C, 1.08 V, the gain in each of 20 mismatch draws at every corner, the bias generator's
+single operating point in 20 draws at every corner, and its trim and start-up in 20 draws at ff,
+1.08 V, -20 and 100 C, and the five planted faults (two in circuits, one in the layout, one in the logic and one in a deck's operating point)
 are caught. Outside CI, the model held its SNDR (66.7 to 67.4 dB) and its agreement in three
 fixed-seed mismatch draws at each of ss_hot and ff_hot (datasheet, Behavioural model). The
 control logic kinota_ctrl drives rst and the trim pins in `mod_dc` through d_cosim, and the
@@ -127,9 +128,9 @@ tester. The OTA core is drawn (`doc/layout.md`, 154.3 x 123.6 um) and `signoff/o
 covers its DRC, LVS, extraction and gain row.
 
 `signoff/pending` keeps what is not met: the stack's headroom shares (out of reach after six
-attempts), the run-time budget (out of reach after three), settle at ff, 100 C, 1.08 V (no
-operating point after three attempts), the step error of five mismatch draws in
-`doc/mismatch.md`, whose settling times all meet 5.5 ns. CI takes longer than the 30 minutes it
+attempts), the run-time budget (out of reach after three) and the step error of five mismatch
+draws in `doc/mismatch.md`, whose settling times all meet 5.5 ns. Every row is met at the six
+crossings of `doc/crossings.md`. CI takes longer than the 30 minutes it
 aims at: 34 to 63 minutes on 8 cores, depending on the machine (Run time, below).
 
 ## Running

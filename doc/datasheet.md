@@ -103,6 +103,13 @@ mid code lies outside 8.95 to 11.53 uA cannot be brought within half a step of 1
 refused with an error, as are a missing, negative or unreadable reading and a code outside 0 to
 15.
 
+The bias generator has one operating point. `bias_trim` solves each trimmed point a second time
+from starting guesses near a high-current state (vres 40 mV under the supply, pass gate 0.26 V,
+vbn 0.6 V), and the project's rows `bias_one_state` (20 draws at every corner),
+`bias_trim_low_supply`, `bias_one_state_low_supply` and `bias_start_low_supply` (20 draws at ff
+with bcs rppd, 1.08 V, -20 and 100 C, the last after the 100 us supply ramp) hold it to the
+limits of `bias_trim` and `bias_start` (`doc/notes/bias-second-operating-point.md`).
+
 ![Bias current against trim code](trim_codes.png)
 
 The plot shows iota1 at every code at 27 C and 1.2 V on the schematic, for the slow process with
@@ -319,4 +326,4 @@ Metal1, Metal4 and TopMetal2 have no line wide and long enough for the wide-meta
 
 ![Second integrator step at tt](settle_tt.png)
 
-The plot shows the 0.25 V steps of the settle bench at tt (OTA core extracted), made by `make plots` on commit f39af7d; that run gives 3.47 ns, as does the recorded CI run.
+The plot shows the 0.25 V steps of the settle bench at tt (OTA core extracted), from `signoff sim signoff/kinota.toml settle --corner tt` and `tools/plots.py` (as `make plots` runs them) on commit 561cf68; that run gives 3.47 ns.
