@@ -93,7 +93,7 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - medium
      - imon only chooses the code; ``error_pct`` is the signed error of iota1 or iota2,
        whichever is larger, in the same mismatch sample.
-     - ``bias_trim`` with 20 fixed seeds at every corner: tt -0.77 to +1.24, ss_cold +0.38 to +2.07, ss_hot -1.88 to -0.04, ff_cold -0.27 to +2.26, ff_hot -2.04 to +0.37 %.
+     - ``bias_trim`` with 20 fixed seeds at every corner, in the CI run of 74b51a9: tt -0.87 to +0.98, ss_cold +0.09 to +2.13, ss_hot -2.38 to -0.46, ff_cold -0.37 to +2.05, ff_hot -2.35 to -0.15 %; ``bias_trim_low_supply`` -2.25 to +2.24 % at ff, 1.08 V.
    * - R10
      - A CMOS switch at mid-rail has no overdrive at ss_cold on this kit: a 0.6/1.2 um gate is
        9 kohm at tt and 48 kohm at ss_cold at 0.6 V, against the planned 400 ohm.
