@@ -85,9 +85,12 @@ define larger(a, b) (a + b + abs(a - b))/2
 
 * Bootstrap drivers, four words each: instance, gate net, reference, boost
 * Taken are the terminal pairs that include x or the gate net, the two nodes that a boost
-* capacitor lifts above the supply. Every other node of a driver stays between the rails,
-* where a device sees the supply at most (plus the clock edges' own overshoot), and gate to
-* bulk is left out because the gate forms a channel whenever it is high.
+* capacitor lifts above the supply; gate to bulk is left out because the gate forms a channel
+* whenever it is high. The pairs left out do not stay within the supply. At each rising edge of
+* a driver's clock, xtop joins x to the gate net before xref has lifted the bottom plate y, so y
+* falls below ground, as far as xbottom's drain junction lets it, and p falls with it through
+* xon. Until xref lifts y, xon's gate-source and xhold's gate-drain voltage exceed 1.32 V, and
+* max_device_v does not include them.
 let worst = 0
 let slot = 0
 foreach word xdut.xint1.xgsp xdut.xint1.gsp vinp xdut.xint1.boost

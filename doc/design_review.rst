@@ -190,8 +190,9 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - medium
      - The boost level comes from two NMOS diodes below the supply, about 1.0 V, and the
        drivers' pull-downs are cascoded from it. The ``switch_stress`` row (our own, because
-       signoff does not check device voltages) holds the largest Vgs, Vgd or Vds of every device
-       on a boosted node to 1.32 V, from power-up through reset release.
+       signoff does not check device voltages) holds the largest Vgs, Vgd or Vds of the boosted
+       switches, and of the driver pairs that include x or the gate group, to 1.32 V, from
+       power-up through reset release (see R40).
      - ``switch_stress`` at every corner: tt 1.174, ss_cold 1.219, ss_hot 1.146, ff_cold 1.190, ff_hot 1.060 V.
    * - R22
      - A shared boost on vcmi drains the vcmi replica.
@@ -378,6 +379,12 @@ block from its schematic; ``loops``, the bias benches and ``comparator_offset`` 
      - high
      - Mirror at twice its W/L, same area.
      - ``bias_one_state`` and three low-supply bias rows, 20 draws.
+   * - R40
+     - Each driver's bottom plate falls below ground at every rising clock edge, taking xon and
+       xhold over 1.32 V, unread by ``switch_stress``.
+     - low
+     - No rating is specified; the documents now name the pairs read.
+     - Documents only.
 
 Checked and found sound by the review: the loop's signs, delays and coefficients (g = 2 c1), the
 resonator sign and zero, the common-mode charge of every branch, kT/C, the trim range and the

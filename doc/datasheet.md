@@ -48,7 +48,13 @@ and vcm) is a single NMOS on a bootstrapped gate. Its driver charges a MIM capac
 level of about 1.0 V while the switch is off and stands it on the switch's own node (the input
 switches) or on a buffered copy of vcmi (the shared groups) while it is on, so the gate sits about
 0.9 V above the channel at every corner. Each integrator makes its own boost level from two NMOS
-diodes below the supply, which keeps every device on a boosted node under 1.32 V. The DAC switches
+diodes below the supply. That keeps the boosted switches under 1.32 V, and in each driver
+(`cells/bootgate.spice`) every terminal pair that includes the capacitor's top plate x or the
+gate group (row `switch_stress`). The driver's other pairs are not held there. At every rising
+edge of its clock, xtop joins x to the gate group before xref has lifted the capacitor's bottom
+plate y, so for a short time y is pulled below ground, xbottom's drain junction is forward biased,
+and xon (gate to source) and xhold (gate to drain) see more than 1.32 V. `switch_stress` does not
+read those pairs, and the specification sets no device voltage rating. The DAC switches
 between the references, the reset switches and the small Cr switches are CMOS transmission gates.
 The boost capacitors charge while rst is held with the clocks running, so rst must be held for at
 least four clock cycles after the supply and the clocks are up.
